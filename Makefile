@@ -1,0 +1,49 @@
+# rivdiv: build, simulate, test and sign off
+
+CORNER ?= tt
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON ?= python3
+BENCHES := divide sensitivity quiet tia_loop testmode
+
+.PHONY: all build deps sim test test-python test-logic logic-bench logic-reset signoff $(BENCHES) clean
+
+all: build
+
+build: build/cosim/rivdiv_test_cosim.so
+
+build/cosim/rivdiv_test_cosim.so: rtl/rivdiv_test.sv rtl/rivdiv_test_cosim.sv tools/build_cosim.sh
+	sh tools/build_cosim.sh
+
+deps:
+	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet -r requirements.txt
+
+# the divider at the typical corner
+sim: divide
+
+test: deps test-python test-logic
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+test-logic: logic-bench logic-reset
+
+logic-bench:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/tb_rivdiv_test rtl/rivdiv_test.sv rtl/tb_rivdiv_test.sv
+	vvp -n build/rtl/tb_rivdiv_test
+
+logic-reset:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/tb_rivdiv_test_reset rtl/rivdiv_test.sv rtl/tb_rivdiv_test_reset.sv
+	vvp -n build/rtl/tb_rivdiv_test_reset
+
+# one bench at one corner, for example: make quiet CORNER=ss_cold
+$(BENCHES): build
+	signoff sim signoff/rivdiv.toml $@ --corner $(CORNER)
+
+signoff: build
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,15 @@
+* Supply and VCO drive of the division benches
+.include $ROOT/benches/setup.spice
+
+VDD vdd 0 {vdd}
+
+* seed at the start of the record
+.param seed_time = 0.5n
+
+* 50 ohm differential VCO source, vin peak differential at the source
+.param vin = 0.2
+.param fin = 4.88e9
+VINP vcop 0 sin(0.9 {vin/2} {fin})
+VINN vcon 0 sin(0.9 {-vin/2} {fin})
+RINP vcop in_p 50
+RINN vcon in_n 50

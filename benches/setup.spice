@@ -1,0 +1,32 @@
+* Shared set-up of the rivdiv benches: hierarchy, trim pins, LO load and loop seed
+.include $ROOT/circuits/core.spice
+.include $ROOT/circuits/rivdiv.spice
+.include $ROOT/benches/lo_load.spice
+.include $ROOT/benches/trim_codes.spice
+
+* ground name used by the benches
+VSS vss 0 0
+
+* recorded trim code of this corner
+.param trim_code = {corner_index == 0 ? trim_code_tt : corner_index == 1 ? trim_code_ss_cold : corner_index == 2 ? trim_code_ss_hot : trim_code_ff_cold}
+.param trim_bit0 = {trim_code - 2*floor(trim_code/2)}
+.param trim_bit1 = {floor(trim_code/2) - 2*floor(trim_code/4)}
+.param trim_bit2 = {floor(trim_code/4)}
+VTRIM0 trim0_src 0 {vdd*trim_bit0}
+VTRIM1 trim1_src 0 {vdd*trim_bit1}
+VTRIM2 trim2_src 0 {vdd*trim_bit2}
+RTRIM0 trim0_src trim0 1k
+RTRIM1 trim1_src trim1 1k
+RTRIM2 trim2_src trim2 1k
+
+* LO buffer replica on its own supply, so the divider's current is read alone
+VLOAD vdd_load 0 {vdd}
+XLOAD vdd_load 0 out_p out_n lo_load
+
+* Loop seed. ngspice devices are silent in transient and the schematic is
+* symmetric, so every division bench gives the loop the same small
+* differential kick (20 uA for 50 ps, a few mV) instead of round-off.
+* Each bench sets seed_time.
+.param seed = 20u
+ISEEDP 0 out_p pwl(0 0 {seed_time} 0 {seed_time+25p} {seed} {seed_time+50p} 0)
+ISEEDN 0 out_n pwl(0 0 {seed_time} 0 {seed_time+25p} {-seed} {seed_time+50p} 0)

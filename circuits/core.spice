@@ -1,0 +1,26 @@
+* core: mixer, TIA and followers, with the loop return to the gm pair
+* fb and rf are loop-break ports, joined to out and tia one level up
+.subckt core vdd vss lo_p lo_n vgm ib_mix ib_mixp ib_tia ib_tiap ib_fol fb_p fb_n out_p out_n tia_p tia_n rf_p rf_n
+
+XMIX vdd vss lo_p lo_n gm_p gm_n ib_mix ib_mixp mix_p mix_n mixer
+XTIA vdd vss mix_p mix_n ib_tia ib_tiap tia_p tia_n rf_p rf_n tia
+XFOL vdd vss tia_p tia_n ib_fol out_p out_n follower
+
+* loop return, 0.29 pF against about 80 fF of gm gate
+XCFP fb_p gm_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCFN fb_n gm_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* gm gate bias. About 0.5 kohm puts the return's high-pass corner near
+* 1 GHz. With more gain at low frequency the loop settles into a mode at
+* fin plus a slow beat instead of dividing.
+XRBP vgm_local gm_p vss sky130_fd_pr__res_high_po w=1 l=0.3
+XRBN vgm_local gm_n vss sky130_fd_pr__res_high_po w=1 l=0.3
+* vgm filter, the resistors' common point must be quiet
+XRGM vgm vgm_local vss sky130_fd_pr__res_high_po w=0.35 l=10
+XCGM vgm_local vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* wire loads and MIM bottom plates
+CWFP fb_p vss 12f
+CWFN fb_n vss 12f
+CWGP gm_p vss 4f
+CWGN gm_n vss 4f
+.ends core
