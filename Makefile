@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 BENCHES := divide sensitivity quiet tia_loop testmode
 
-.PHONY: all build deps sim test test-python test-logic logic-bench logic-reset signoff $(BENCHES) clean
+.PHONY: all build deps sim test test-python test-logic logic-bench logic-reset signoff trim headroom buffer open_loop $(BENCHES) clean
 
 all: build
 
@@ -47,3 +47,11 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# trim search at every corner, writes benches/trim_codes.spice and runs/trim.csv
+trim:
+	$(PYTHON) tools/trim.py --record
+
+# review runs on the schematic, with device names (headroom) or no row (buffer, open_loop)
+headroom buffer open_loop:
+	signoff sim signoff/rivdiv.toml $@ --corner $(CORNER) --schematic

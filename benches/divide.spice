@@ -17,6 +17,8 @@ set wr_vecnames
 wrdata divide.dat vin_diff vout_diff
 meas tran vout_pp pp vout_diff from=16n to=24n
 meas tran ivdd avg i(VDD) from=16n to=24n
+let vout_cm = (v(out_p) + v(out_n))/2
+meas tran out_cm_v avg vout_cm from=16n to=24n
 let vout_pp_mv = vout_pp*1000
 let ivdd_ma = -ivdd*1000
 echo "vout_pp_mv = $&vout_pp_mv"

@@ -9,7 +9,7 @@ VDD vdd 0 {vdd}
 * 50 ohm differential VCO source, vin peak differential at the source
 .param vin = 0.2
 .param fin = 4.88e9
-VINP vcop 0 sin(0.9 {vin/2} {fin})
-VINN vcon 0 sin(0.9 {-vin/2} {fin})
+VINP vcop 0 dc 0.9 ac 0.5 sin(0.9 {vin/2} {fin})
+VINN vcon 0 dc 0.9 ac 0.5 180 sin(0.9 {-vin/2} {fin})
 RINP vcop in_p 50
 RINN vcon in_n 50

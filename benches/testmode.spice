@@ -17,12 +17,15 @@ vclk_ref clk_ref_src vss pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 rclk_ref clk_ref_src clk_ref_a 50
 xref_load clk_ref_a vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 
-* Reset is pulsed from 0.2 to 1 ns and start rises at 3 ns, ahead of the
-* first reference edge at 5 ns, so the window runs from 45 to 85 ns and done
-* rises near 125 ns. The pulse starts high because the co-simulated logic
-* sees a reset only on a falling edge of rst_n.
+* Reset is pulsed from 0.2 to 1 ns. The pulse starts high because the
+* co-simulated logic sees a reset only on a falling edge of rst_n.
 vrst_n rst_n_a vss pwl(0 {vdd} 0.2n {vdd} 0.25n 0 1n 0 1.05n {vdd})
-vstart start_a vss pwl(0 0 3n 0 3.05n {vdd})
+
+* The tester waits about 140 ns after test_en before it starts a window,
+* because the prescaler's bias node takes that long to settle at ss_cold.
+* With start at 143 ns the window runs from 185 to 225 ns and done rises
+* near 265 ns.
+vstart start_a vss pwl(0 0 143n 0 143.05n {vdd})
 vhigh high vss {vdd}
 
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
@@ -50,7 +53,7 @@ aresults [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 d_done d_pass]
 
 .control
 set num_threads=1
-tran 2p 150n 0 5p
+tran 2p 275n 0 5p
 
 * figures from the bits at the end
 let last = length(time) - 1
@@ -75,7 +78,7 @@ if (done_end gt 0.99) & (undefined lt 0.5)
   echo "count = $&count_end"
   echo "pass = $&pass_end"
 else
-  echo "testmode: done is still low at 150 ns, the count is not valid"
+  echo "testmode: done is still low at 275 ns, the count is not valid"
   echo "done = 0"
   echo "count = -1"
   echo "pass = 0"

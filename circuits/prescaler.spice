@@ -6,18 +6,20 @@ Xmdiode ib_pre ib_pre vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 
 Cwbias ib_pre vss 20f
 
 * input bias levels
+* The two levels differ by the bias unit times Xroffset on purpose, so that
+* with no LO the first flip-flop holds its state instead of free-running.
 Xmsink pbias ib_pre vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one unit, 50 uA
 Xmpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt keeps the drop below 0.8 V
 Xmpsource bias_hi pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to Xmpdiode
-Xroffset bias_hi bias_lo vss sky130_fd_pr__res_high_po w=1.41 l=9  $ 2.35 kohm, 117 mV offset at tt, mid-way between stopping and dividing
+Xroffset bias_hi bias_lo vss sky130_fd_pr__res_high_po w=1.41 l=9  $ 2.35 kohm, 110 mV at tt, mid-way between stopping and dividing
 Xrheadroom bias_lo bias_rep vss sky130_fd_pr__res_high_po w=0.35 l=5  $ 5.9 kohm, puts the buffer tail near 0.3 V
 Xmreplica bias_rep bias_rep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ near the buffer pair's density, so the tail headroom tracks Vgs
 Cwbias_hi bias_hi vss 2f
 Cwbias_lo bias_lo vss 2f
 
 * input coupling
-Xcinp in_p g_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 100 fF, passes 85% of the LO to the buffer gates
-Xcinn in_n g_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ matched to Xcinp
+Xcinp in_p g_p sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5  $ 64 fF, passes 80% of the LO to the buffer gates
+Xcinn in_n g_n sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5  $ matched to Xcinp
 Xrbiasp bias_hi g_p vss sky130_fd_pr__res_high_po w=0.35 l=20  $ 21 kohm, corner well below the LO
 Xrbiasn bias_lo g_n vss sky130_fd_pr__res_high_po w=0.35 l=20  $ matched to Xrbiasp
 Cwinp in_p vss 2f
@@ -26,23 +28,25 @@ Cwgp g_p vss 2f
 Cwgn g_n vss 2f
 
 * input buffer
-Xrbufcm vdd buf_top vss sky130_fd_pr__res_high_po w=2.85 l=1  $ 260 ohm, lowers the first clock pair's gates
-Xrbufp buf_top ck_p vss sky130_fd_pr__res_high_po w=1.41 l=7  $ 1.9 kohm, gain 2.6 at the LO
-Xrbufn buf_top ck_n vss sky130_fd_pr__res_high_po w=1.41 l=7  $ matched to Xrbufp
-Xmbufp ck_n g_p src_p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ sets the LO load
+* Xrdegen and Xcdegen cut the DC gain to about half the gain at the LO, so the
+* deliberate offset and the input pair's mismatch reach the first stage with
+* less gain than the LO does. The idle test and division at 2.53 GHz on the
+* slow hot corner both rest on that ratio.
+Xrbufp vdd ck_p vss sky130_fd_pr__res_high_po w=1.41 l=7  $ 1.9 kohm, gain 2.6 at the LO, and a common mode low enough for the first clock pair
+Xrbufn vdd ck_n vss sky130_fd_pr__res_high_po w=1.41 l=7  $ matched to Xrbufp
+Xmbufp ck_n g_p src_p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ sets most of the LO load
 Xmbufn ck_p g_n src_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matched to Xmbufp
 Xmbuftailp src_p ib_pre vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ five units, 0.25 mA
 Xmbuftailn src_n ib_pre vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ matched to Xmbuftailp
 Xrdegen src_p src_n vss sky130_fd_pr__res_high_po w=1.41 l=5  $ 1.4 kohm, DC gain 1.4 against 2.6 at the LO
 Xcdegen src_p src_n sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 460 fF, zero near 240 MHz
-Cwbuf_top buf_top vss 2f
 Cwsrc_p src_p vss 3f
 Cwsrc_n src_n vss 3f
 Cwckp ck_p vss 5f
 Cwckn ck_n vss 5f
 
 * divider chain
-Xstage1 vdd vss q1_n q1_p ck_p ck_n q1_p q1_n ib_pre cml_dff wd=6 wl=14 wc=6 units=6 lr=6.5  $ 0.3 mA a latch, 0.53 V swing, free-runs near half the LO
+Xstage1 vdd vss q1_n q1_p ck_p ck_n q1_p q1_n ib_pre cml_dff wd=6 wl=14 wc=6 units=6 lr=6.5  $ 0.3 mA a latch, 0.53 V swing, wide regenerative pair so a weak clock still divides
 Xstage2 vdd vss q2_n q2_p q1_p q1_n q2_p q2_n ib_pre cml_dff wd=3 wl=8 wc=6 units=3 lr=14.7  $ 0.15 mA, 0.55 V swing
 Xstage3 vdd vss q3_n q3_p q2_p q2_n q3_p q3_n ib_pre cml_dff wd=2 wl=5 wc=4 units=2 lr=22.7  $ 0.1 mA, 0.55 V swing
 Xstage4 vdd vss out_n out_p q3_p q3_n out_p out_n ib_pre cml_dff wd=2 wl=5 wc=4 units=2 lr=22.7  $ same as stage 3

@@ -15,10 +15,9 @@ Cause
 ngspice picks the BSIM4 bin from the total width, while the model evaluates
 its width terms with the finger width. A 6 um device in two fingers lands in
 the 5 to 7 um bin and is then evaluated at 3 um, outside that bin, where the
-extrapolated mobility goes negative at the cold corner. A scan of single
-devices at every corner found the same problem on many other width and finger
-combinations of all four MOSFET flavours, including some that do not stop the
-run but give wrong parameters.
+extrapolated mobility goes negative at the cold corner. A scan of two- and
+four-finger devices at ff, -40 C and ss, 85 C hit the same fatal check on
+many other width and finger combinations of all four MOSFET flavours.
 
 Fix
 ---

@@ -1,0 +1,44 @@
+rivdiv loop opened at fb, driven at fout, out loaded by a second core's fb
+.include $ROOT/benches/drive.spice
+
+* loop drive, peak differential at fb, locked to the VCO at fin/2
+.param vfb = 0.2
+VFBP fb_p 0 sin(0.5 {vfb/2} {fin/2})
+VFBN fb_n 0 sin(0.5 {-vfb/2} {fin/2})
+VTEST test_en 0 0
+CPRE pre_clk 0 10f
+
+* rivdiv with its loop opened: the core takes fb from the drive, and a
+* second core's fb holds the out load that the loop return puts there
+XBIAS vdd 0 trim0 trim1 trim2 test_en ib_buf ib_mix ib_mixp ib_tia ib_tiap ib_fol ib_pre ib_c2c vgm bias
+XBUF vdd 0 in_p in_n ib_buf vgm lo_p lo_n input_buffer
+XCORE vdd 0 lo_p lo_n vgm ib_mix ib_mixp ib_tia ib_tiap ib_fol fb_p fb_n out_p out_n tia_p tia_n tia_p tia_n core
+XPRE vdd 0 out_p out_n ib_pre pre_p pre_n prescaler
+XC2C vdd 0 pre_p pre_n ib_c2c test_en pre_clk cml2cmos
+CWVGM vgm 0 20f
+CWLOP lo_p 0 15f
+CWLON lo_n 0 15f
+
+* the dummy core has its own bias mirrors and a quiet, balanced quad
+XBIASD vdd 0 trim0 trim1 trim2 test_en dib_buf dib_mix dib_mixp dib_tia dib_tiap dib_fol dib_pre dib_c2c dvgm bias
+VLOD dlo 0 1.55
+XDUMMY vdd 0 dlo dlo dvgm dib_mix dib_mixp dib_tia dib_tiap dib_fol out_p out_n dout_p dout_n dtia_p dtia_n dtia_p dtia_n core
+RDUMMYP dib_buf 0 10k
+RDUMMYN dib_pre 0 10k
+RDUMMYC dib_c2c 0 10k
+
+* the seed is not wanted here
+.param seed = 0
+
+.tran 2p 12n
+.save v(fb_p) v(fb_n) v(out_p) v(out_n)
+
+.control
+run
+let fb_diff = v(fb_p) - v(fb_n)
+let out_diff = v(out_p) - v(out_n)
+set wr_singlescale
+set wr_vecnames
+wrdata open_loop.dat fb_diff out_diff
+.endc
+.end
