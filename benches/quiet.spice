@@ -33,9 +33,11 @@ let vout_pp_mv = vout_pp*1000
 let ivdd_ma = -ivdd*1000
 
 * Started means vgm near its replica level and the tails drawing current.
+* Unstarted, the whole circuit draws about 0.3 mA, and at code 0 at ss_cold
+* a started one draws 7 mA.
 * Comparisons are written gt and lt, since ngspice reads < and > on a
 * control line as redirection.
-let bias_started = (vgm_v gt 0.7) * (vgm_v lt 1.5) * (ivdd_ma gt 8)
+let bias_started = (vgm_v gt 0.7) * (vgm_v lt 1.5) * (ivdd_ma gt 2)
 echo "vout_pp_mv = $&vout_pp_mv"
 echo "vgm_v = $&vgm_v"
 echo "ivdd_ma = $&ivdd_ma"

@@ -25,8 +25,12 @@ XLOAD vdd_load 0 out_p out_n lo_load
 
 * Loop seed. ngspice devices are silent in transient and the schematic is
 * symmetric, so every division bench gives the loop the same small
-* differential kick (20 uA for 50 ps, a few mV) instead of round-off.
+* differential disturbance instead of round-off: 1 ns of pseudo-random
+* current, up to 20 uA (a few mV), from seed_time on. A single kick was not
+* enough, since the divided mode grows only from the part of the kick in
+* phase with the input, and at ff_cold, 4.88 GHz that part was near zero.
 * Each bench sets seed_time.
 .param seed = 20u
-ISEEDP 0 out_p pwl(0 0 {seed_time} 0 {seed_time+25p} {seed} {seed_time+50p} 0)
-ISEEDN 0 out_n pwl(0 0 {seed_time} 0 {seed_time+25p} {-seed} {seed_time+50p} 0)
+.include $ROOT/benches/seed.spice
+BSEEDP 0 out_p i = {seed}*v(seed_wave)
+BSEEDN 0 out_n i = {-seed}*v(seed_wave)

@@ -19,4 +19,98 @@ so nothing here is from an extracted netlist yet.
      - Severity
      - Fix, or reason for none
      - Covered by
-REVIEW_ROWS
+   * - R1
+     - The mixer had no load of its own, so its 1 mA a side reached the quad drains through the TIA feedback resistor and put the TIA input below the quad sources at ss_cold.
+     - blocks every division row
+     - PMOS sources feed each quad drain's whole DC current (30 x ib_mixp), so R_F (2.2 kohm) carries only the mismatch of the two mirrors, 26 to 48 uA. The TIA input sits at 1.09 to 1.34 V over the corners and codes.
+     - make headroom at every corner (runs/headroom.txt): the smallest vds - vdsat of any stacked device is 0.108 V (mixer tail, ss_hot); the output common mode is 0.45 to 0.71 V.
+   * - R2
+     - The divides window did not fit in a 20 ns record, so every divide row, the bisection and the trim would fail on a correct divider.
+     - blocks
+     - Runs are 24 ns. tools/divides.py fails with a message when its window does not fit, and reads a repeated last time point, which ngspice writes.
+     - tests/test_divides.py (24 cases): a clean fin/2 record of 24 ns divides, 20 ns fails, 0.3% off fin/2 fails on drift, inverted output divides, swapped columns do not, missing or garbled files fail.
+   * - R3
+     - The trim kept the lowest code that divides at 120 mV on the schematic, leaving no margin for extraction.
+     - blocks sensitivity
+     - tools/trim.py trims at 90 mV at 4.70 and 5.06 GHz. The recorded code is 0 at every corner (runs/trim.csv), so the schematic divides both edges at 90 mV everywhere at that code. The extracted report at each code waits for the layout (pending row trim_extracted).
+     - make trim; the sensitivity row at the recorded codes
+   * - R4
+     - ngspice is silent in transient and the schematic symmetric, so the fout mode started from round-off and the kept code and sensitivity measured start-up time.
+     - loses margin
+     - Every division bench gives the loop the same differential kick, 20 uA for 50 ps at 0.5 ns (benches/setup.spice). The quiet row also has a mismatch run.
+     - runs/seed_ss_hot.txt: at ss_hot, 5.06 GHz, 90 mV, code 0, the run without the seed is still growing at 24 ns (118 mV, divides 0), with the seed it divides (372 mV).
+   * - R5
+     - The follower output sat below the LO buffer's input range, and a plain capacitor load hid it.
+     - blocks use of the LO
+     - benches/lo_load.spice is a replica of the AC-coupled LO buffer (MIM, high-poly bias, NMOS pair and tail) on its own supply. The followers are wide LVT devices with low-density sinks.
+     - divide prints out_cm_v: 0.45 to 0.71 V over the corners at the operating point (runs/headroom.txt), 0.39 V at ss_cold code 7, inside 0.35 to 1.1 V.
+   * - R6
+     - A quad sized for 1 mA put enough capacitance on the buffer to pull its pole to 4 to 6 GHz at ss_hot.
+     - blocks sensitivity at the worst corner
+     - Buffer at 3 mA into 0.17 kohm loads. Its pole loaded by the quad is 7.7 GHz at ss_hot, just under the plan's 8 GHz, after the quad was widened for headroom. We kept it, since 120 mV at 5.06 GHz still gives 375 mV peak-to-peak at the quad gates and the sensitivity row holds at ss_hot.
+     - make buffer CORNER=ss_hot (runs/buffer_ss_hot.txt): gain 1.91 at DC and 1.60 at 5.06 GHz, pole 7.73 GHz, 375 mV at the quad with 120 mV in.
+   * - R7
+     - The loop gain of 1.8 was a mid-band figure; with the allowed poles it fell to 1.38 at 2.53 GHz.
+     - loses margin
+     - Budget at fout with every pole. benches/open_loop.spice opens the loop at fb and loads out with a second core's fb; tools/loop_gain.py gives the gain at fout and 3 fout. The full model is not built yet.
+     - runs/open_loop_ff_cold.txt (open_loop at ff_cold, 200 mV in, 200 mV at fb). The model's own block run is pending (model).
+   * - R8
+     - With no LO the prescaler's first stage free-ran near 1 GHz and a dead divider passed the production test.
+     - blocks the production test
+     - The prescaler's input buffer is biased at two levels 110 mV apart, so the first stage holds its state with no LO and still divides a 300 mV LO.
+     - Own rows test_dead_divider (testmode with vin = 0, pass 0 at every corner), prescaler_idle (no pre_clk edge at every corner) and prescaler_idle_mismatch (16 samples at tt, ss_hot and ff_cold).
+   * - R9
+     - A 100 ns testmode run could not reach done.
+     - blocks test_count and test_pass
+     - testmode prints done and fails count and pass when done is low at the end. The run is now 275 ns (see D4).
+     - testmode at every corner: done rises near 265 ns.
+   * - R10
+     - With the 24 ns runs, the bisection and the model's search, CI was far over its CPU budget.
+     - loses margin
+     - The trim is a make target with committed codes. Sensitivity is a 7-step bisection. The model is not built yet.
+     - CI wall time is recorded in runs/ci.md.
+   * - S1
+     - With the poles the plan allowed, the loop gain at 3 fout stayed above 1 and the 3 fout product could cancel division at fout (ss_hot, code 3, 4.70 GHz).
+     - blocks division at the band edges
+     - The loop is now a band-pass: the return's high-pass corner is near 1 GHz and a 98 fF low-pass across the TIA outputs cuts fin and 3 fout. The case did show up: with 72 fF, ff_cold at code 0 did not divide 4.88 GHz at 200 mV although it divided 90 mV (D2). The complex budget at fout and 3 fout at every corner needs the model and is still open.
+     - divide rows at 4.70, 4.88 and 5.06 GHz at every corner and in mismatch; pending row loop_3fout_budget.
+   * - S2
+     - A dead LO stops clk_pre, and a start without reset could report the previous passing count.
+     - blocks the production test
+     - Every start clears count, done and pass in the clk_ref domain, and the clk_pre domain is cleared asynchronously, so no clk_pre edge is needed. clk_ref alone raises done.
+     - logic bench (rtl/tb_rivdiv_test.sv, row logic_bench): a passing window, clk_pre stopped, a second start without reset gives done 1, count 0, pass 0.
+   * - S3
+     - No run checked that the prescaler stays still without an LO, so a missing offset met every row.
+     - blocks the production test
+     - As R8. tt and ss_hot, not ff_cold, were the hardest corners to stop, so the mismatch row runs at all three.
+     - prescaler_idle and prescaler_idle_mismatch rows; test_dead_divider at every corner.
+   * - S4
+     - Upper trim codes drew the TIA output down and took the followers' headroom at ss_cold.
+     - blocks the upper codes
+     - The PMOS sources at the TIA outputs carry the whole trimmed share of the tail plus a fixed third (ib_tiap is 50 uA x (3 + code)/9), so the load resistors carry 0.5 mA a side at every code.
+     - make headroom at ss_cold with codes 0 and 7 (runs/headroom.txt): the TIA output moves from 1.22 to 1.18 V and the output common mode from 0.46 to 0.39 V; the smallest margin stays 0.11 V.
+   * - D1
+     - The first closed loop settled into a beat mode at fin with a slow beat instead of dividing.
+     - blocks division
+     - High-pass corner of the return moved to about 1 GHz and a low-pass added across the TIA outputs (doc/notes/core-beat-mode.rst).
+     - divide rows; wide_band at tt
+   * - D2
+     - With 160 fF across the TIA outputs ss_hot could not be trimmed at 5.06 GHz. With 40 fF ff_cold fell back into the beat mode, and with 72 fF it lost the divided mode at 4.88 GHz and 200 mV.
+     - blocks trim and division
+     - 98 fF, with ss_hot trimmed up (doc/notes/core-loop-lowpass.rst).
+     - make trim at every corner; divide rows
+   * - D3
+     - The TIA's return ratio is only 1.1 to 1.6 at low frequency, because the quad's drains load its input in the balanced state.
+     - loses margin
+     - None yet beyond raising its load resistors to 1 kohm. The loop is stable and crosses unity below 1 GHz; at fout the stage works mostly as a loaded gain stage.
+     - tia_stability row (tia_loop bench) at every corner
+   * - D4
+     - Test mode counted nothing: first because the co-simulated logic missed a reset that was low from time zero, then because the prescaler's bias node settles over about 100 ns at ss_cold.
+     - blocks test_count
+     - The bench pulses the reset and starts the window 140 ns after test_en (doc/notes/testmode-reset-edge.rst, testmode-prescaler-bias-settling.rst). A faster bias line in the prescaler is for its next revision.
+     - test_count and test_pass at every corner
+   * - D5
+     - With the bias block in place, divide runs ended in timestep too small at their last point.
+     - blocks every divide row
+     - abstol of 1 nA for every run (doc/notes/divide-end-timestep.rst).
+     - every divide run
