@@ -32,13 +32,13 @@ so nothing here is from an extracted netlist yet.
    * - R3
      - The trim kept the lowest code that divides at 120 mV on the schematic, leaving no margin for extraction.
      - blocks sensitivity
-     - tools/trim.py trims at 90 mV at 4.70 and 5.06 GHz. The recorded code is 0 at every corner (runs/trim.csv), so the schematic divides both edges at 90 mV everywhere at that code. The extracted report at each code waits for the layout (pending row trim_extracted).
+     - tools/trim.py trims at 90 mV at 4.70 and 5.06 GHz. The recorded codes are 0 at tt, ss_cold and ff_cold and 1 at ss_hot (runs/trim.csv). The extracted report at each code waits for the layout (pending row trim_extracted).
      - make trim; the sensitivity row at the recorded codes
    * - R4
      - ngspice is silent in transient and the schematic symmetric, so the fout mode started from round-off and the kept code and sensitivity measured start-up time.
      - loses margin
-     - Every division bench gives the loop the same differential kick, 20 uA for 50 ps at 0.5 ns (benches/setup.spice). The quiet row also has a mismatch run.
-     - runs/seed_ss_hot.txt: at ss_hot, 5.06 GHz, 90 mV, code 0, the run without the seed is still growing at 24 ns (118 mV, divides 0), with the seed it divides (372 mV).
+     - Every division bench gives the loop the same small differential disturbance, 1 ns of pseudo-random current up to 20 uA from 0.5 ns (benches/setup.spice, benches/seed.spice). It was first a single kick, which missed the divided mode at one corner. The quiet row also has a mismatch run.
+     - runs/seed_ss_hot.txt: at ss_hot, 5.06 GHz, 90 mV, code 0 and with the single kick that the seed was then, the run without the seed is still growing at 24 ns (118 mV, divides 0), with the seed it divides (372 mV).
    * - R5
      - The follower output sat below the LO buffer's input range, and a plain capacitor load hid it.
      - blocks use of the LO
@@ -53,7 +53,7 @@ so nothing here is from an extracted netlist yet.
      - The loop gain of 1.8 was a mid-band figure; with the allowed poles it fell to 1.38 at 2.53 GHz.
      - loses margin
      - Budget at fout with every pole. benches/open_loop.spice opens the loop at fb and loads out with a second core's fb; tools/loop_gain.py gives the gain at fout and 3 fout. The full model is not built yet.
-     - runs/open_loop_ff_cold.txt (open_loop at ff_cold, 200 mV in, 200 mV at fb). The model's own block run is pending (model).
+     - runs/open_loop_ff_cold.txt (open_loop at ff_cold, 4.88 GHz, 200 mV in, 200 mV at fb): 1.51 at code 0, 2.17 at code 3, 2.76 at code 7, with out at 3 fout 0.14 to 0.21 of out at fout. The model's own block run is pending (model).
    * - R8
      - With no LO the prescaler's first stage free-ran near 1 GHz and a dead divider passed the production test.
      - blocks the production test

@@ -1,0 +1,8 @@
+# CI wall time
+
+Each line is one run of `.ci/run` on a fresh clone on the 8-core development machine, with `CI=true` and an empty HOME.
+
+| Commit | Wall time | Verdict of signoff run |
+|---|---|---|
+| ba84248 | 1156 s | FAIL (ff_cold did not divide 4.88 GHz at 200 mV; bias start flag threshold) |
+| 28bc976 | 1122 s | FAIL (ff_cold did not divide 4.70 GHz at 200 mV, then listed as pending) |
