@@ -4,7 +4,7 @@
 * input coupling and gate bias
 XCIP in_p gate_p sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCIN in_n gate_n sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* 0.5 pF against about 80 fF of gate: under 15% loss, corner near 20 MHz
+* 0.5 pF against about 80 fF of gate: under 15% loss, corner near 15 MHz
 XRBP vgm gate_p vss sky130_fd_pr__res_high_po w=0.35 l=20
 XRBN vgm gate_n vss sky130_fd_pr__res_high_po w=0.35 l=20
 

@@ -6,7 +6,7 @@ XM1 out_n in_p tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=
 XM2 out_p in_n tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=72.5 ps=72.5
 
 * Loads carry a third of the code-3 current, 0.5 mA a side at every code,
-* so 1 kohm gives the pair a gain near 15 at the same 0.5 V drop.
+* so 1 kohm doubles the load of a 1 mA design at the same 0.5 V drop.
 XRLP vdd out_p vss sky130_fd_pr__res_high_po w=1 l=1.76
 XRLN vdd out_n vss sky130_fd_pr__res_high_po w=1 l=1.76
 

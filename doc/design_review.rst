@@ -72,7 +72,7 @@ so nothing here is from an extracted netlist yet.
    * - S1
      - With the poles the plan allowed, the loop gain at 3 fout stayed above 1 and the 3 fout product could cancel division at fout (ss_hot, code 3, 4.70 GHz).
      - blocks division at the band edges
-     - The loop is now a band-pass: the return's high-pass corner is near 1 GHz and a 98 fF low-pass across the TIA outputs cuts fin and 3 fout. The case did show up: with 72 fF, ff_cold at code 0 did not divide 4.88 GHz at 200 mV although it divided 90 mV (D2). The complex budget at fout and 3 fout at every corner needs the model and is still open.
+     - The loop is now a band-pass: the return's high-pass corner is near 1 GHz and a 98 fF low-pass across the TIA outputs cuts fin and 3 fout. The case did show up at ff_cold with 200 mV, where a fully switched quad makes a strong 3 fout product: with 72 fF the loop did not start at 4.88 GHz, and with 98 fF it does not start at 4.70 GHz, while 90 mV divides at both (D2). The complex budget at fout and 3 fout at every corner needs the model. Still open and listed.
      - divide rows at 4.70, 4.88 and 5.06 GHz at every corner and in mismatch; pending row loop_3fout_budget.
    * - S2
      - A dead LO stops clk_pre, and a start without reset could report the previous passing count.
@@ -97,10 +97,10 @@ so nothing here is from an extracted netlist yet.
    * - D2
      - With 160 fF across the TIA outputs ss_hot could not be trimmed at 5.06 GHz. With 40 fF ff_cold fell back into the beat mode, and with 72 fF it lost the divided mode at 4.88 GHz and 200 mV.
      - blocks trim and division
-     - 98 fF, with ss_hot trimmed up (doc/notes/core-loop-lowpass.rst).
+     - 98 fF, with ss_hot trimmed up (doc/notes/core-loop-lowpass.rst). The divides row still misses at ff_cold, 4.70 GHz, 200 mV, and is listed.
      - make trim at every corner; divide rows
    * - D3
-     - The TIA's return ratio is only 1.1 to 1.6 at low frequency, because the quad's drains load its input in the balanced state.
+     - The TIA's return ratio is only 1.0 to 1.45 at low frequency (1.003 at ff_cold), because the quad's drains load its input in the balanced state. Below 1 the phase-margin measure would have no crossing and fail.
      - loses margin
      - None yet beyond raising its load resistors to 1 kohm. The loop is stable and crosses unity below 1 GHz; at fout the stage works mostly as a loaded gain stage.
      - tia_stability row (tia_loop bench) at every corner
