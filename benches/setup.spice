@@ -26,9 +26,9 @@ XLOAD vdd_load 0 out_p out_n lo_load
 * Loop seed. ngspice devices are silent in transient and the schematic is
 * symmetric, so every division bench gives the loop the same small
 * differential disturbance instead of round-off: 1 ns of pseudo-random
-* current, up to 20 uA (a few mV), from seed_time on. A single kick was not
-* enough, since the divided mode grows only from the part of the kick in
-* phase with the input, and at ff_cold, 4.88 GHz that part was near zero.
+* current, up to 20 uA (a few mV), from seed_time on. The divided mode grows
+* only from the part of the seed in phase with the input; a single kick can
+* have almost none of it at some frequency, a pseudo-random wave cannot.
 * Each bench sets seed_time.
 .param seed = 20u
 .include $ROOT/benches/seed.spice

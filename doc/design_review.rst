@@ -37,7 +37,7 @@ so nothing here is from an extracted netlist yet.
    * - R4
      - ngspice is silent in transient and the schematic symmetric, so the fout mode started from round-off and the kept code and sensitivity measured start-up time.
      - loses margin
-     - Every division bench gives the loop the same small differential disturbance, 1 ns of pseudo-random current up to 20 uA from 0.5 ns (benches/setup.spice, benches/seed.spice). It was first a single kick, which missed the divided mode at one corner. The quiet row also has a mismatch run.
+     - Every division bench gives the loop the same small differential disturbance, 1 ns of pseudo-random current up to 20 uA from 0.5 ns (benches/setup.spice, benches/seed.spice). It was first a single 50 ps kick; the divided mode grows only from the part of the seed in phase with the input, which a single kick can lack at some frequency. The quiet row also has a mismatch run.
      - runs/seed_ss_hot.txt: at ss_hot, 5.06 GHz, 90 mV, code 0 and with the single kick that the seed was then, the run without the seed is still growing at 24 ns (118 mV, divides 0), with the seed it divides (372 mV).
    * - R5
      - The follower output sat below the LO buffer's input range, and a plain capacitor load hid it.
