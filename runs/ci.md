@@ -7,3 +7,4 @@ Each line is one run of `.ci/run` on a fresh clone on the 8-core development mac
 | ba84248 | 1156 s | FAIL (ff_cold did not divide 4.88 GHz at 200 mV; bias start flag threshold) |
 | 28bc976 | 1122 s | FAIL (ff_cold did not divide 4.70 GHz at 200 mV, then listed as pending) |
 | 2fdb38e | 941 s | OPEN (every failure on the pending list; .ci/run exit 0) |
+| 9dc1358 | 907 s | OPEN (every failure on the pending list; .ci/run exit 0) |
