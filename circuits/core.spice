@@ -12,8 +12,8 @@ XCFN fb_n gm_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * gm gate bias. About 0.5 kohm puts the return's high-pass corner near
 * 1 GHz. With more gain at low frequency the loop settles into a mode at
 * fin plus a slow beat instead of dividing.
-XRBP vgm_local gm_p vss sky130_fd_pr__res_high_po w=1 l=0.3
-XRBN vgm_local gm_n vss sky130_fd_pr__res_high_po w=1 l=0.3
+XRBP vgm_local gm_p vss sky130_fd_pr__res_high_po w=1.41 l=0.86
+XRBN vgm_local gm_n vss sky130_fd_pr__res_high_po w=1.41 l=0.86
 * vgm filter, the resistors' common point must be quiet
 XRGM vgm vgm_local vss sky130_fd_pr__res_high_po w=0.35 l=10
 XCGM vgm_local vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20

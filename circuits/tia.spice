@@ -7,13 +7,13 @@ XM2 out_p in_n tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=
 
 * Loads carry a third of the code-3 current, 0.5 mA a side at every code,
 * so 1 kohm doubles the load of a 1 mA design at the same 0.5 V drop.
-XRLP vdd out_p vss sky130_fd_pr__res_high_po w=1 l=1.76
-XRLN vdd out_n vss sky130_fd_pr__res_high_po w=1 l=1.76
+XRLP vdd out_p vss sky130_fd_pr__res_high_po w=1.41 l=2.92
+XRLN vdd out_n vss sky130_fd_pr__res_high_po w=1.41 l=2.92
 
 * shunt feedback, 2.2 kohm sets the transimpedance. Its output ends are
 * ports (rf_p, rf_n) so the stability bench can break the loop there.
-XRFP rf_p in_n vss sky130_fd_pr__res_high_po w=1 l=5.2
-XRFN rf_n in_p vss sky130_fd_pr__res_high_po w=1 l=5.2
+XRFP rf_p in_n vss sky130_fd_pr__res_high_po w=1.41 l=7.77
+XRFN rf_n in_p vss sky130_fd_pr__res_high_po w=1.41 l=7.77
 
 * tail, 60 x ib_tia
 XMREF ib_tia ib_tia vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
