@@ -52,13 +52,13 @@ Xbuf_pc ib_buf pcasc buf_mid vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=9 ad=5.
 Xmix_p mix_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 9 units, 50 uA
 Xmix_pc ib_mix pcasc mix_mid vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 9 units
 
-* Trimmed source outputs, 6 + code units
+* Trimmed source outputs, 6 + code units for the TIA, 4 + code for the followers
 Xtia_base tia_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 6 units
 Xtia_bit0 tia_mid pgate_trim0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit
 Xtia_bit1 tia_mid pgate_trim1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 units
 Xtia_bit2 tia_mid pgate_trim2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 units
 Xtia_pc ib_tia pcasc tia_mid vdd sky130_fd_pr__pfet_01v8_lvt w=52 l=1 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06 $ 13 units, the largest code
-Xfol_base fol_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 6 units
+Xfol_base fol_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 units, so the fast corners can trim the loop's bandwidth down
 Xfol_bit0 fol_mid pgate_trim0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit
 Xfol_bit1 fol_mid pgate_trim1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 units
 Xfol_bit2 fol_mid pgate_trim2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 units

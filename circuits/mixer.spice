@@ -5,21 +5,29 @@
 XMG1 src_p gm_p tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=72.5 ps=72.5
 XMG2 src_n gm_n tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=72.5 ps=72.5
 
-* switching quad, wide for a low vgs, so the gm pair keeps its vds
-XMQ1 out_p lo_p src_p vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=36.2 ps=36.2
-XMQ2 out_n lo_n src_p vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=36.2 ps=36.2
-XMQ3 out_n lo_p src_n vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=36.2 ps=36.2
-XMQ4 out_p lo_n src_n vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=36.2 ps=36.2
+* switching quad, wide for a low vgs, so the gm pair keeps its vds. At 0.18 um
+* its drains load the TIA input less at balance than at 0.15 um.
+XMQ1 out_p lo_p src_p vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.18 nf=6 ad=5.22 as=5.22 pd=43.4 ps=43.4
+XMQ2 out_n lo_n src_p vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.18 nf=6 ad=5.22 as=5.22 pd=43.4 ps=43.4
+XMQ3 out_n lo_p src_n vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.18 nf=6 ad=5.22 as=5.22 pd=43.4 ps=43.4
+XMQ4 out_p lo_n src_n vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.18 nf=6 ad=5.22 as=5.22 pd=43.4 ps=43.4
 
 * tail, 60 x ib_mix, wide for a low vdsat under the gm pair
 XMREF ib_mix ib_mix vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT tail ib_mix vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=48 ad=34.8 as=34.8 pd=290 ps=290
 
-* PMOS sources feed each output's whole DC current (30 x ib_mixp), so the
-* TIA feedback resistors carry only the mismatch of the two mirrors
-XMPREF ib_mixp ib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.5 ad=1.22 as=1.22 pd=9.0 ps=9.0
-XMP1 out_p ib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=0.5 nf=30 ad=18.3 as=18.3 pd=144 ps=144
-XMP2 out_n ib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=0.5 nf=30 ad=18.3 as=18.3 pd=144 ps=144
+* PMOS sources in units of ib_mixp (12.6/1 each, for a low vdsat). A third of the gm pair's
+* current is bled in at the quad sources (10 units a side), so the quad
+* carries 1 mA a side: its overdrive is lower and it switches with a smaller
+* LO, and its drains load the TIA input less at balance. More bleed starved
+* the quad at the loop's full swing and broke the lock (core-quad-bleed note).
+* The outputs get the quad's whole DC current (20 units a side), so the TIA
+* feedback resistors carry only the mismatch of the mirrors.
+XMPREF ib_mixp ib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.6 l=1 ad=3.65 as=3.65 pd=25.8 ps=25.8
+XMB1 src_p ib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=1 nf=20 ad=18.3 as=18.3 pd=138 ps=138
+XMB2 src_n ib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=1 nf=20 ad=18.3 as=18.3 pd=138 ps=138
+XMP1 out_p ib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=252 l=1 nf=40 ad=36.5 as=36.5 pd=277 ps=277
+XMP2 out_n ib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=252 l=1 nf=40 ad=36.5 as=36.5 pd=277 ps=277
 
 * wire loads
 CWSP src_p vss 5f

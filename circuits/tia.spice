@@ -10,10 +10,10 @@ XM2 out_p in_n tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=
 XRLP vdd out_p vss sky130_fd_pr__res_high_po w=1.41 l=2.92
 XRLN vdd out_n vss sky130_fd_pr__res_high_po w=1.41 l=2.92
 
-* shunt feedback, 2.2 kohm sets the transimpedance. Its output ends are
-* ports (rf_p, rf_n) so the stability bench can break the loop there.
-XRFP rf_p in_n vss sky130_fd_pr__res_high_po w=1.41 l=7.77
-XRFN rf_n in_p vss sky130_fd_pr__res_high_po w=1.41 l=7.77
+* shunt feedback, 1.5 kohm, for a loop gain near 2 at balance. Its output
+* ends are ports (rf_p, rf_n) so the stability bench can break the loop.
+XRFP rf_p in_n vss sky130_fd_pr__res_high_po w=1.41 l=5.2
+XRFN rf_n in_p vss sky130_fd_pr__res_high_po w=1.41 l=5.2
 
 * tail, 60 x ib_tia
 XMREF ib_tia ib_tia vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
