@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 BENCHES := divide sensitivity quiet tia_loop testmode
 
-.PHONY: all build deps sim test test-python test-logic logic-bench logic-reset signoff trim headroom buffer open_loop $(BENCHES) clean
+.PHONY: all build deps sim test test-python test-logic logic-bench logic-reset signoff trim headroom buffer open_loop tia_input $(BENCHES) clean
 
 all: build
 
@@ -52,6 +52,6 @@ clean:
 trim:
 	$(PYTHON) tools/trim.py --record
 
-# review runs on the schematic, with device names (headroom) or no row (buffer, open_loop)
-headroom buffer open_loop:
+# review runs on the schematic, with device names (headroom) or no row (buffer, open_loop, tia_input)
+headroom buffer open_loop tia_input:
 	signoff sim signoff/rivdiv.toml $@ --corner $(CORNER) --schematic

@@ -15,7 +15,7 @@ echo "tia_out_v = $&v(xdut.tia_p)"
 echo "tia_tail_v = $&v(xdut.xcore.xtia.tail)"
 echo "out_cm_v = $&v(out_p)"
 echo "vgm_v = $&v(xdut.vgm)"
-let rf_ua = (v(xdut.tia_p) - v(xdut.xcore.mix_n))/2.2e3*1e6
+let rf_ua = (v(xdut.tia_p) - v(xdut.xcore.mix_n))/1.48e3*1e6
 echo "rf_current_ua = $&rf_ua"
 
 * vds - vdsat of the stacked devices, needs device names (signoff sim --schematic)
