@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 BENCHES := divide sensitivity quiet tia_loop testmode
 
-.PHONY: all build deps sim test test-python test-logic logic-bench logic-reset signoff trim headroom buffer open_loop $(BENCHES) clean
+.PHONY: all build deps sim test test-python test-logic logic-bench logic-reset signoff trim budget headroom buffer open_loop $(BENCHES) clean
 
 all: build
 
@@ -51,6 +51,13 @@ clean:
 # trim search at every corner, writes benches/trim_codes.spice and runs/trim.csv
 trim:
 	$(PYTHON) tools/trim.py --record
+
+# loop budget at every corner, writes runs/loop_budget.md; for one point, for example
+# make budget CORNER=ff_cold FIN=4.7e9 VIN=0.2, which writes build/budget/loop_budget.md
+budget:
+	$(PYTHON) tools/budget.py --record \
+		$(if $(filter command line environment,$(origin CORNER)),--corner $(CORNER)) \
+		$(if $(FIN),--fin $(FIN)) $(if $(VIN),--vin $(VIN))
 
 # review runs on the schematic, with device names (headroom) or no row (buffer, open_loop)
 headroom buffer open_loop:

@@ -1,10 +1,14 @@
-rivdiv loop opened at fb, driven at fout, out loaded by a second core's fb
+rivdiv loop opened at fb, driven at fout, 3 fout or 5 fout, out loaded by a second core's fb
 .include $ROOT/benches/drive.spice
 
-* loop drive, peak differential at fb, locked to the VCO at fin/2
-.param vfb = 0.2
-VFBP fb_p 0 sin(0.5 {vfb/2} {fin/2})
-VFBN fb_n 0 sin(0.5 {-vfb/2} {fin/2})
+* Loop drive at fb, peak differential, locked to the VCO. fb_harmonic 1
+* drives at fout = fin/2, 3 and 5 at 3 fout and 5 fout. The start of the loop
+* is small-signal at fb, so the default keeps out linear in the drive.
+.param vfb = 0.01
+.param fb_harmonic = 1
+.param fb_phase = 0
+VFBP fb_p 0 sin(0.5 {vfb/2} {fb_harmonic*fin/2} 0 0 {fb_phase})
+VFBN fb_n 0 sin(0.5 {-vfb/2} {fb_harmonic*fin/2} 0 0 {fb_phase})
 VTEST test_en 0 0
 CPRE pre_clk 0 10f
 

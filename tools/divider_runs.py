@@ -55,12 +55,13 @@ def write_deck(path, header, netlist, params, template="benches/divide.spice"):
     path.write_text("\n".join(deck))
 
 
-def simulate(folder, name, header, netlist, params, template="benches/divide.spice"):
+def simulate(folder, name, header, netlist, params, template="benches/divide.spice",
+             record_name="divide.dat"):
     """One ngspice run in folder/name; returns the path of its record."""
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(SPICEINIT)
-    record = run / "divide.dat"
+    record = run / record_name
     if record.exists():
         record.unlink()
     deck = run / "run.sp"
