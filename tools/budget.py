@@ -12,6 +12,7 @@ import datetime
 import json
 import math
 import os
+import pathlib
 import re
 import shlex
 import subprocess
@@ -63,15 +64,13 @@ def budget(records, tones=TONES):
     return figures
 
 
-def run_point(pool, folder, header, netlist, code, fin, vin, tones, vco_delay=0.0):
+def run_point(pool, folder, header, netlist, code, fin, vin, tones, drive_phase=0.0):
     """Submit the point's drives; returns futures of their phasor records."""
     name = point_name(fin, vin)
     futures = []
     for harmonic in tones:
         for base in PHASES:
-            # A VCO delayed by a share of its period is fb advanced by as much,
-            # which turns harmonic h of fout by h times 180 degrees times that share.
-            phase = base + 180.0 * harmonic * vco_delay
+            phase = base + drive_phase
             params = {"fin": fin, "vin": vin, "vfb": FB_DRIVE, "fb_harmonic": harmonic,
                       "fb_phase": phase, "trim_code": code}
 
@@ -87,13 +86,13 @@ def run_point(pool, folder, header, netlist, code, fin, vin, tones, vco_delay=0.
     return futures
 
 
-def corner_budget(corner, points, tones=TONES, vco_delay=0.0):
+def corner_budget(corner, points, tones=TONES, drive_phase=0.0):
     header, netlist, folder = divider_runs.environment()
     code = trim_codes()[corner]
     results = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         pending = [(fin, vin, run_point(pool, folder, header, netlist, code, fin, vin, tones,
-                                        vco_delay))
+                                        drive_phase))
                    for fin, vin in points]
         for fin, vin, futures in pending:
             records = [future.result() for future in futures]
@@ -101,7 +100,8 @@ def corner_budget(corner, points, tones=TONES, vco_delay=0.0):
                 figures = budget(records, tones)
             except divides.RecordError as error:
                 raise divider_runs.RunError(f"{point_name(fin, vin)}: {error}") from None
-            figures.update(corner=corner, trim_code=code, fin=fin, vin=vin, vco_delay=vco_delay)
+            figures.update(corner=corner, trim_code=code, fin=fin, vin=vin,
+                           drive_phase=drive_phase)
             results.append(figures)
             print(f"budget: {corner} {fin / 1e9:.2f} GHz {vin * 1e3:.0f} mV "
                   f"margin {figures['margin']:.3f} (fout and 3 fout alone "
@@ -124,9 +124,9 @@ def command():
     # harmonics kept, as digits (135)
     digits = os.environ.get("SIGNOFF_BUDGET_TONES")
     tones = tuple(int(k) for k in str(int(float(digits)))) if digits else TONES
-    vco_delay = float(os.environ.get("SIGNOFF_VCO_DELAY", 0.0))
+    drive_phase = float(os.environ.get("SIGNOFF_DRIVE_PHASE", 0.0))
     try:
-        results = corner_budget(corner, selected_points(), tones, vco_delay)
+        results = corner_budget(corner, selected_points(), tones, drive_phase)
     except divider_runs.RunError as error:
         print(f"budget: {error}", file=sys.stderr)
         return 1
@@ -173,7 +173,7 @@ def table(results, command_line, state):
         f"driven with {FB_DRIVE * 1e3:.0f} mV peak differential at fout, 3 fout and 5 fout, "
         "each at 0 and 90 degrees against the VCO source. Phasors are taken over "
         f"{PERIODS} periods of fout from {START * 1e9:.0f} ns. The drive (vin) is peak "
-        "differential at the 50 ohm source." + delay_note(results),
+        "differential at the 50 ohm source." + phase_note(results),
         "",
         "The closed loop (fb = out) is folded onto fout: 3 fout and 5 fout are closed "
         "through the loop, which is a real linear system in their phasors and conjugates, "
@@ -205,12 +205,12 @@ def table(results, command_line, state):
     return "\n".join(lines) + "\n"
 
 
-def delay_note(results):
-    delays = sorted({figures.get("vco_delay", 0.0) for figures in results})
-    if delays == [0.0]:
+def phase_note(results):
+    phases = sorted({figures.get("drive_phase", 0.0) for figures in results})
+    if phases == [0.0]:
         return ""
-    return (" The VCO source is delayed against the fb drive by "
-            + " and ".join(f"{delay:g}" for delay in delays) + " of its period.")
+    return (" Here the drives are turned by " + " and ".join(f"{phase:g}" for phase in phases)
+            + " degrees.")
 
 
 def smallest(results):
@@ -223,8 +223,7 @@ def smallest(results):
     return [(corner, worst[corner]) for corner in CORNERS if corner in worst]
 
 
-def run_corner(corner, fins, drives, tones, vco_delay):
-    out = ROOT / "build" / "budget" / corner
+def run_corner(corner, fins, drives, tones, drive_phase, out):
     arguments = ["signoff", "sim", "signoff/rivdiv.toml", "budget", "--corner", corner,
                  "--samples", "0", "-j", "1", "--out", str(out.relative_to(ROOT))]
     if fins:
@@ -233,8 +232,8 @@ def run_corner(corner, fins, drives, tones, vco_delay):
         arguments += ["--at", "vin=" + ",".join(f"{vin:g}" for vin in drives)]
     if tones != TONES:
         arguments += ["--at", "budget_tones=" + "".join(str(k) for k in tones)]
-    if vco_delay:
-        arguments += ["--at", f"vco_delay={vco_delay:g}"]
+    if drive_phase:
+        arguments += ["--at", f"drive_phase={drive_phase:g}"]
     done = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(done.stdout)
     if done.returncode != 0:
@@ -264,13 +263,15 @@ def collect(out, expected, corner):
 
 def record(options, argv):
     corners = options.corner or CORNERS
-    whole = not (options.corner or options.fin or options.vin or options.vco_delay)
+    whole = not (options.corner or options.fin or options.vin or options.drive_phase)
     whole = whole and options.tones == TONES
     target = options.table or (TABLE if whole else ROOT / "build" / "budget" / "loop_budget.md")
     state = code_state()
     results = []
     for corner in corners:
-        results += run_corner(corner, options.fin, options.vin, options.tones, options.vco_delay)
+        out = ROOT / "build" / "budget" / ("whole" if whole else "part") / corner
+        results += run_corner(corner, options.fin, options.vin, options.tones,
+                              options.drive_phase, out)
     command_line = " ".join(["python3 tools/budget.py", *map(shlex.quote, argv)])
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(table(results, command_line, state))
@@ -291,9 +292,9 @@ def main(argv=None):
                         help="only this drive in V peak differential (repeatable)")
     parser.add_argument("--tones", type=lambda text: tuple(int(k) for k in text.split(",")),
                         default=TONES, help="harmonics of fout kept, default 1,3,5")
-    parser.add_argument("--vco-delay", type=float, default=0.0,
-                        help="delay of the VCO against the fb drive, in VCO periods")
-    parser.add_argument("--table", type=os.path.abspath,
+    parser.add_argument("--drive-phase", type=float, default=0.0,
+                        help="drive fb at this many degrees and 90 more, default 0")
+    parser.add_argument("--table", type=lambda text: pathlib.Path(text).resolve(),
                         help="table to write, default runs/loop_budget.md for the whole "
                              "budget and build/budget/loop_budget.md otherwise")
     options = parser.parse_args(argv)
