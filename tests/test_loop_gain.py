@@ -244,7 +244,7 @@ def test_tool_prints_margin(tmp_path):
             path = tmp_path / f"h{harmonic}_p{phase:.0f}.dat"
             write(path, *record(main_paths(2.0, 0.5, 1.0), harmonic, phase))
             paths.append(path)
-    done = run_tool(*paths)
+    done = run_tool("--tones", "1,3", *paths)
     assert done.returncode == 0, done.stderr
     assert "margin = 4" in done.stdout
     assert "g1_mag = 2" in done.stdout
@@ -274,6 +274,6 @@ def test_missing_pair_fails(tmp_path):
         path = tmp_path / f"h{harmonic}_p{phase:.0f}.dat"
         write(path, *record(GAINS, harmonic, phase))
         paths.append(path)
-    done = run_tool(*paths)
+    done = run_tool("--tones", "1,3", *paths)
     assert done.returncode != 0
     assert "margin" not in done.stdout

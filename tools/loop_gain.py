@@ -2,7 +2,7 @@
 """Complex loop gains of the divider from open_loop records, and the division margin.
 
 Every record holds fb and out of the loop opened at fb, with fb driven by one
-tone at fout, 3 fout or 5 fout that is locked to the VCO. A tone at harmonic
+tone at an odd harmonic of fout that is locked to the VCO. A tone at harmonic
 j of fout at fb gives out at harmonic k as Y = a V + b conj(V): a is the
 direct path, b the conjugating one. Two records at the same harmonic and
 two drive phases give both.
@@ -183,8 +183,8 @@ def main(argv=None):
                         help="loop frequency, default SIGNOFF_FIN/2 or 2.44 GHz")
     parser.add_argument("--start", type=divides.seconds, default=6e-9)
     parser.add_argument("--periods", type=int, default=12)
-    parser.add_argument("--five", action="store_true",
-                        help="keep 5 fout in the margin (needs drives at 5 fout)")
+    parser.add_argument("--tones", default="1,3,5",
+                        help="harmonics of fout kept in the margin, default 1,3,5")
     options = parser.parse_args(argv)
 
     paths = options.records or [os.path.join(os.environ.get("SIGNOFF_DIR", "."), "open_loop.dat")]
@@ -201,7 +201,7 @@ def main(argv=None):
             return 0
         gains = gains_from(records)
         budget = named(gains)
-        found = margin(gains, (1, 3, 5) if options.five else (1, 3))
+        found = margin(gains, tuple(int(k) for k in options.tones.split(",")))
     except divides.RecordError as error:
         print(f"loop_gain: {error}", file=sys.stderr)
         return 1
