@@ -6,14 +6,28 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 BENCHES := divide sensitivity quiet tia_loop testmode
 
-.PHONY: all build deps sim test test-python test-logic logic-bench logic-reset signoff trim headroom buffer open_loop $(BENCHES) clean
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all build deps sim test layout test-python test-logic logic-bench logic-reset signoff trim headroom buffer open_loop $(BENCHES) clean
 
 all: build
 
-build: build/cosim/rivdiv_test_cosim.so
+build: build/cosim/rivdiv_test_cosim.so build/layout/core.gds
 
 build/cosim/rivdiv_test_cosim.so: rtl/rivdiv_test.sv rtl/rivdiv_test_cosim.sv tools/build_cosim.sh
 	sh tools/build_cosim.sh
+
+# Core layout: Magic draws build/layout/core.gds from layout/core.tcl, and
+# layout/render.py (KLayout) renders it to doc/layout_core.png
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/render.py
+	rm -f $@
+	$(MAGIC) layout/core.tcl </dev/null
+	test -s $@
+	$(KLAYOUT_PYTHON) layout/render.py $@ doc/layout_core.png --cell core --width 900
 
 deps:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet -r requirements.txt
