@@ -1,7 +1,7 @@
 # Magic layout of the rivdiv core (circuits/core.spice)
 
-# Device sizes, as in circuits/. Transistors: total w, l and fingers.
-# split is the number of generator instances a device is drawn as.
+# Device sizes, as in circuits/. Transistors: total w, l and fingers, and
+# the number of generator instances (split) that share the fingers.
 set sizes {
     mix_gm     {nfet_01v8_lvt  w 60    l 0.15 nf 12 split 2}
     mix_quad   {nfet_01v8_lvt  w 30    l 0.15 nf 6  split 2}
@@ -17,7 +17,6 @@ set sizes {
     fol_m      {nfet_01v8_lvt  w 80    l 0.15 nf 16 split 1}
     fol_sink   {nfet_01v8      w 120   l 0.5  nf 24 split 1}
     fol_ref    {nfet_01v8      w 4     l 0.5  nf 1  split 1}
-    dummy      {nfet_01v8_lvt  w 10    l 0.15 nf 2  split 1}
     tia_rl     {res_high_po    w 1.41  l 2.92}
     tia_rf     {res_high_po    w 1.41  l 7.77}
     tia_clp    {cap_mim_m3_1   w 7     l 7}
@@ -140,11 +139,22 @@ proc point {net layer x y} {
     lappend points($net) [list $layer $x $y]
 }
 
+# type, finger width, length and fingers of one generator instance
+proc fingers {key} {
+    set size [dict get $::sizes $key]
+    set p [lrange $size 1 end]
+    set nf [dict get $p nf]
+    set split [dict get $p split]
+    if {$nf % $split} { error "$key: $nf fingers do not split into $split" }
+    return [list [lindex $size 0] [expr {double([dict get $p w]) / $nf}] [dict get $p l] [expr {$nf / $split}]]
+}
+
 # Transistor rows
 #
 # A row is a line of generator instances that share their guard rings. Each
-# segment is {instance size fingers drain gate source}; drain and source name
-# a track net, "gate" (diode) or the row is a dummy end. Gate fingers of the
+# segment is {instance size drain gate source}; drain and source name a track
+# net or "gate" (diode). Rows with ends get a two-finger dummy at each end,
+# drawn like their first segment and tied to its ring. Gate fingers of the
 # kit's short devices alternate top and bottom contacts, so every segment
 # gets an m1 strap on both ends joined by a jumper inside its ring, and the
 # gate reaches the row's top (gtop) or bottom (gbot) m2 track from there.
@@ -153,17 +163,16 @@ proc mosrow {name xc ybottom segments tracks gtop gbot ringnet {ends 0}} {
     set cells {}
     set total 0.0
     if {$ends} {
-        set segments [concat [list [list ${name}_dl dummy 2 - - -]] $segments \
-            [list [list ${name}_dr dummy 2 - - -]]]
+        set key [lindex $segments 0 1]
+        set segments [concat [list [list ${name}_dl $key - - -]] $segments \
+            [list [list ${name}_dr $key - - -]]]
     }
     foreach seg $segments {
-        lassign $seg inst key fingers
-        set size [dict get $sizes $key]
-        set type [lindex $size 0]
-        set w [expr {double([dict get [lrange $size 1 end] w]) / [dict get [lrange $size 1 end] nf]}]
-        set l [dict get [lrange $size 1 end] l]
+        lassign $seg inst key dnet
+        lassign [fingers $key] type w l fingers
+        if {$dnet eq "-"} { set fingers 2 }
         set params [list w $w l $l nf $fingers]
-        if {[lindex $seg 3] eq "-"} { lappend params viagb 100 }
+        if {$dnet eq "-"} { lappend params viagb 100 }
         if {$ringnet ne ""} { lappend params viagb 100 }
         set dev [device $type $params]
         set shapes [lindex $dev 1]
@@ -210,7 +219,7 @@ proc mosrow {name xc ybottom segments tracks gtop gbot ringnet {ends 0}} {
     set ringbottom 1e9; set ringtop -1e9
     foreach c $cells {
         lassign $c seg type w l fingers dev sep
-        lassign $seg inst key fingers dnet gnet snet
+        lassign $seg inst key dnet gnet snet
         lassign $dev cell shapes
         lassign [dict get $shapes fixed] fx1 fy1 fx2 fy2
         set x [expr {$x + $sep}]
@@ -395,39 +404,39 @@ proc above {name} {
 }
 
 mosrow mt 0 0.0 {
-    {XMT_a mix_tail 24 tail ib_mix vss}
-    {XMREF mix_ref 1 gate ib_mix vss}
-    {XMT_b mix_tail 24 tail ib_mix vss}
+    {XMT_a mix_tail tail ib_mix vss}
+    {XMREF mix_ref gate ib_mix vss}
+    {XMT_b mix_tail tail ib_mix vss}
 } {vss tail} ib_mix "" vss
 mosrow gm 0 [above mt] {
-    {XMG1_a mix_gm 6 src_p gm_p tail}
-    {XMG2_a mix_gm 6 src_n gm_n tail}
-    {XMG2_b mix_gm 6 src_n gm_n tail}
-    {XMG1_b mix_gm 6 src_p gm_p tail}
+    {XMG1_a mix_gm src_p gm_p tail}
+    {XMG2_a mix_gm src_n gm_n tail}
+    {XMG2_b mix_gm src_n gm_n tail}
+    {XMG1_b mix_gm src_p gm_p tail}
 } {tail src_p src_n} gm_p gm_n "" 1
 mosrow q 0 [above gm] {
-    {XMQ1_a mix_quad 3 mix_p lo_p src_p}
-    {XMQ2_a mix_quad 3 mix_n lo_n src_p}
-    {XMQ3_a mix_quad 3 mix_n lo_p src_n}
-    {XMQ4_a mix_quad 3 mix_p lo_n src_n}
-    {XMQ4_b mix_quad 3 mix_p lo_n src_n}
-    {XMQ3_b mix_quad 3 mix_n lo_p src_n}
-    {XMQ2_b mix_quad 3 mix_n lo_n src_p}
-    {XMQ1_b mix_quad 3 mix_p lo_p src_p}
+    {XMQ1_a mix_quad mix_p lo_p src_p}
+    {XMQ2_a mix_quad mix_n lo_n src_p}
+    {XMQ3_a mix_quad mix_n lo_p src_n}
+    {XMQ4_a mix_quad mix_p lo_n src_n}
+    {XMQ4_b mix_quad mix_p lo_n src_n}
+    {XMQ3_b mix_quad mix_n lo_p src_n}
+    {XMQ2_b mix_quad mix_n lo_n src_p}
+    {XMQ1_b mix_quad mix_p lo_p src_p}
 } {src_p src_n mix_p mix_n} lo_p lo_n "" 1
 mosrow mp 0 [expr {[above q] + 0.5}] {
-    {XMP1_a mix_src 15 mix_p ib_mixp vdd}
-    {XMP2_a mix_src 15 mix_n ib_mixp vdd}
-    {XMPREF mix_sref 1 gate ib_mixp vdd}
-    {XMP2_b mix_src 15 mix_n ib_mixp vdd}
-    {XMP1_b mix_src 15 mix_p ib_mixp vdd}
+    {XMP1_a mix_src mix_p ib_mixp vdd}
+    {XMP2_a mix_src mix_n ib_mixp vdd}
+    {XMPREF mix_sref gate ib_mixp vdd}
+    {XMP2_b mix_src mix_n ib_mixp vdd}
+    {XMP1_b mix_src mix_p ib_mixp vdd}
 } {vdd mix_p mix_n} ib_mixp "" vdd
 mosrow tpp 0 [above mp] {
-    {XTP1_a tia_src 12 tia_p ib_tiap vdd}
-    {XTP2_a tia_src 12 tia_n ib_tiap vdd}
-    {XTPREF tia_sref 1 gate ib_tiap vdd}
-    {XTP2_b tia_src 12 tia_n ib_tiap vdd}
-    {XTP1_b tia_src 12 tia_p ib_tiap vdd}
+    {XTP1_a tia_src tia_p ib_tiap vdd}
+    {XTP2_a tia_src tia_n ib_tiap vdd}
+    {XTPREF tia_sref gate ib_tiap vdd}
+    {XTP2_b tia_src tia_n ib_tiap vdd}
+    {XTP1_b tia_src tia_p ib_tiap vdd}
 } {vdd tia_p tia_n} ib_tiap "" vdd
 set lower $rows(mp)
 set upper $rows(tpp)
@@ -440,15 +449,15 @@ set pads [resrow res 0 [expr {[above tpp] + 0.5}] {
     {XRFP tia_rf mix_n rf_p}
 }]
 mosrow tp 0 [above res] {
-    {XT2_a tia_pair 6 tia_p mix_n tail_t}
-    {XT1_a tia_pair 6 tia_n mix_p tail_t}
-    {XT1_b tia_pair 6 tia_n mix_p tail_t}
-    {XT2_b tia_pair 6 tia_p mix_n tail_t}
+    {XT2_a tia_pair tia_p mix_n tail_t}
+    {XT1_a tia_pair tia_n mix_p tail_t}
+    {XT1_b tia_pair tia_n mix_p tail_t}
+    {XT2_b tia_pair tia_p mix_n tail_t}
 } {tail_t tia_n tia_p} mix_p mix_n "" 1
 mosrow tt 0 [above tp] {
-    {XTT_a tia_tail 24 tail_t ib_tia vss}
-    {XTREF tia_ref 1 gate ib_tia vss}
-    {XTT_b tia_tail 24 tail_t ib_tia vss}
+    {XTT_a tia_tail tail_t ib_tia vss}
+    {XTREF tia_ref gate ib_tia vss}
+    {XTT_b tia_tail tail_t ib_tia vss}
 } {vss tail_t} ib_tia "" vss
 
 # Routing channels
@@ -550,13 +559,10 @@ foreach pad $pads {
 # Side devices
 
 proc rowwidth {segments} {
-    global sizes
     set total 0.0
     foreach seg $segments {
-        lassign $seg inst key fingers
-        set size [dict get $sizes $key]
-        set w [expr {double([dict get [lrange $size 1 end] w]) / [dict get [lrange $size 1 end] nf]}]
-        set dev [device [lindex $size 0] [list w $w l [dict get [lrange $size 1 end] l] nf $fingers viagb 100]]
+        lassign [fingers [lindex $seg 1]] type w l nf
+        set dev [device $type [list w $w l $l nf $nf viagb 100]]
         lassign [dict get [lindex $dev 1] fixed] fx1 fy1 fx2 fy2
         set total [expr {$total + $fx2 - $fx1}]
     }
@@ -626,14 +632,14 @@ foreach side {left right} sign {-1 1} {
     set pin(out_$p) [list metal4 $edge [expr {$outy - 0.5}] [expr {$edge - $sign * 1.0}] [expr {$outy + 0.5}]]
 
     # follower and its sink
-    set fol [list [list XF[expr {$p eq "p" ? 1 : 2}] fol_m 16 vdd tia_$p out_$p]]
+    set fol [list [list XF[expr {$p eq "p" ? 1 : 2}] fol_m vdd tia_$p out_$p]]
     set fw [rowwidth $fol]
     mosrow fol$p [expr {$sign * ($outer + 1.0 + $fw / 2.0)}] [expr {$outy + 1.5}] $fol [list out_$p vdd] tia_$p "" ""
     siderow fol$p $side
     if {$p eq "p"} {
-        set sink {{XS1 fol_sink 24 out_p ib_fol vss} {XFREF fol_ref 1 gate ib_fol vss}}
+        set sink {{XS1 fol_sink out_p ib_fol vss} {XFREF fol_ref gate ib_fol vss}}
     } else {
-        set sink {{XS2 fol_sink 24 out_n ib_fol vss}}
+        set sink {{XS2 fol_sink out_n ib_fol vss}}
     }
     set sw [rowwidth $sink]
     mosrow snk$p [expr {$sign * ($outer + 1.0 + $sw / 2.0)}] [expr {[lindex $rows(fol$p) 3] + $gap}] $sink [list vss out_$p] ib_fol "" vss
