@@ -133,11 +133,6 @@ proc place {inst cell x y {flip 0}} {
     identify $inst
 }
 
-# Net connection points: m2 points on the centre column, m4 points elsewhere
-proc point {net layer x y} {
-    global points
-    lappend points($net) [list $layer $x $y]
-}
 
 # type, finger width, length and fingers of one generator instance
 proc fingers {key} {
@@ -185,6 +180,25 @@ proc mosrow {name xc ybottom segments tracks gtop gbot ringnet {ends 0}} {
         set total [expr {$total + $fx2 - $fx1 + $sep}]
     }
 
+    # Segments right of the axis are drawn as mirror images, jumper on their
+    # left, so that both halves of a pair reach their gate track alike. Where
+    # the two kinds meet, the rings are split so the jumpers keep apart.
+    set x [expr {$xc - $total / 2.0}]
+    set last 0
+    set mirrored {}
+    foreach c $cells {
+        lassign [dict get [lindex $c 5 1] fixed] fx1 fy1 fx2 fy2
+        set flip [expr {$x + [lindex $c 6] + ($fx2 - $fx1) / 2.0 > 0.3}]
+        if {$flip && !$last && [lindex $c 6] == 0.0 && $x > $xc - $total / 2.0} {
+            lset c 6 0.6
+            set total [expr {$total + 0.6}]
+        }
+        set x [expr {$x + [lindex $c 6] + $fx2 - $fx1}]
+        set last $flip
+        lappend mirrored [concat $c $flip]
+    }
+    set cells $mirrored
+
     set low 0.0
     foreach c $cells {
         lassign [dict get [lindex $c 5 1] fixed] fx1 fy1
@@ -218,7 +232,7 @@ proc mosrow {name xc ybottom segments tracks gtop gbot ringnet {ends 0}} {
     set spans [dict create]
     set ringbottom 1e9; set ringtop -1e9
     foreach c $cells {
-        lassign $c seg type w l fingers dev sep
+        lassign $c seg type w l fingers dev sep flip
         lassign $seg inst key dnet gnet snet
         lassign $dev cell shapes
         lassign [dict get $shapes fixed] fx1 fy1 fx2 fy2
@@ -246,8 +260,15 @@ proc mosrow {name xc ybottom segments tracks gtop gbot ringnet {ends 0}} {
         for {set i 0} {$i <= $fingers} {incr i} {
             lappend strips [expr {$cx + [lindex $gates 0] - $pitch / 2.0 + $i * $pitch}]
         }
-        set edge [expr {[lindex $strips end] + 0.115}]
-        set jx [expr {$edge + 0.28}]
+        if {$flip} {
+            set jx [expr {[lindex $strips 0] - 0.115 - 0.28}]
+            set sx1 [expr {$jx - 0.085}]
+            set sx2 [expr {[lindex $strips end] + 0.2}]
+        } else {
+            set jx [expr {[lindex $strips end] + 0.115 + 0.28}]
+            set sx1 [expr {[lindex $strips 0] - 0.2}]
+            set sx2 [expr {$jx + 0.085}]
+        }
 
         if {$dnet eq "-"} {
             # dummy: everything tied to its own ring
@@ -256,9 +277,8 @@ proc mosrow {name xc ybottom segments tracks gtop gbot ringnet {ends 0}} {
         }
 
         # gate straps and jumper
-        set sx [expr {[lindex $strips 0] - 0.2}]
-        rect metal1 $sx [expr {$yc + $pad - 0.115}] [expr {$jx + 0.085}] [expr {$yc + $pad + 0.115}]
-        rect metal1 $sx [expr {$yc - $pad - 0.115}] [expr {$jx + 0.085}] [expr {$yc - $pad + 0.115}]
+        rect metal1 $sx1 [expr {$yc + $pad - 0.115}] $sx2 [expr {$yc + $pad + 0.115}]
+        rect metal1 $sx1 [expr {$yc - $pad - 0.115}] $sx2 [expr {$yc - $pad + 0.115}]
         if {$gnet eq $gtop} {
             rect metal1 [expr {$jx - 0.085}] [expr {$yc - $pad - 0.115}] [expr {$jx + 0.085}] [expr {$ytop + 0.13}]
             via via1 $jx $ytop
@@ -311,6 +331,7 @@ proc mosrow {name xc ybottom segments tracks gtop gbot ringnet {ends 0}} {
         set rows($name,$net) [list $y $h [lindex $xs 0] [lindex $xs end]]
     }
     set rows($name) [list $xmin [expr {$ringbottom - 0.35}] $xmax [expr {$ringtop + 0.35}]]
+    set ::centre($name) $yc
 }
 
 # Resistor rows: {instance size bottom-net top-net}, bottoms aligned
@@ -600,23 +621,28 @@ foreach side {left right} sign {-1 1} {
     set p [expr {$side eq "left" ? "p" : "n"}]
     set flip [expr {$side eq "right"}]
 
-    # gate bias resistor, vgm_local end on top
-    set rb [resrow rb$p [expr {$sign * ($outer + 3.0)}] 0.0 [list [list XRB[string toupper $p] core_rb gm_$p vgm_local]]]
-    foreach pad $rb {
+    # Loop return MIM, bottom plate (gm) towards the channel and level with
+    # the middle of the gm row, so that both gates' tracks are equally far
+    set plate [mimplate core_cf $flip]
+    set mx [expr {$sign * ($outer + 1.0) - ($side eq "left" ? [lindex $plate 2] : [lindex $plate 0])}]
+    set my $centre(gm)
+    lassign [mim XCF[string toupper $p] core_cf $mx $my $flip] top bottom plate
+    set stripx [expr {([lindex $bottom 0] + [lindex $bottom 2]) / 2.0}]
+    set stripy [expr {([lindex $bottom 1] + [lindex $bottom 3]) / 2.0}]
+    m4column gm_$p $side $stripx $stripy
+
+    # gate bias resistor under the MIM, vgm_local end on top
+    set rb [list [list XRB[string toupper $p] core_rb gm_$p vgm_local]]
+    set dev [device res_high_po_[string map {. p} [format %.2f [dict get [lrange [dict get $sizes core_rb] 1 end] w]]] \
+        [list l [dict get [lrange [dict get $sizes core_rb] 1 end] l]]]
+    lassign [dict get [lindex $dev 1] fixed] fx1 fy1 fx2 fy2
+    set rby [expr {[lindex $plate 1] - $gap - ($fy2 - $fy1) - 0.7}]
+    foreach pad [resrow rb$p [expr {$sign * ($outer + 3.0)}] $rby $rb] {
         lassign $pad inst net x y1 y2
         set y [q [expr {($y1 + $y2) / 2.0}]]
         stack 1 4 $x $y
         m4column $net $side $x $y
     }
-
-    # loop return MIM, bottom plate (gm) towards the channel
-    set plate [mimplate core_cf $flip]
-    set mx [expr {$sign * ($outer + 1.0) - ($side eq "left" ? [lindex $plate 2] : [lindex $plate 0])}]
-    set my [expr {[lindex $rows(rb$p) 3] + 1.0 - [lindex $plate 1]}]
-    lassign [mim XCF[string toupper $p] core_cf $mx $my $flip] top bottom plate
-    set stripx [expr {([lindex $bottom 0] + [lindex $bottom 2]) / 2.0}]
-    set stripy [expr {([lindex $bottom 1] + [lindex $bottom 3]) / 2.0}]
-    m4column gm_$p $side $stripx $stripy
 
     # fb pin on the top plate, out pin beside it
     set edge [expr {$side eq "left" ? [lindex $plate 0] - 1.0 : [lindex $plate 2] + 1.0}]
