@@ -445,6 +445,7 @@ mosrow q 0 [above gm] {
     {XMQ2_b mix_quad mix_n lo_n src_p}
     {XMQ1_b mix_quad mix_p lo_p src_p}
 } {src_p src_n mix_p mix_n} lo_p lo_n "" 1
+# more room where the wells change
 mosrow mp 0 [expr {[above q] + 0.5}] {
     {XMP1_a mix_src mix_p ib_mixp vdd}
     {XMP2_a mix_src mix_n ib_mixp vdd}
@@ -526,7 +527,6 @@ proc colpoint {net side y} {
 
 foreach key [array names rows *,*] {
     lassign [split $key ,] name net
-    if {$name in {folp foln snkp snkn}} { continue }
     lassign $rows($key) y h x1 x2
     foreach side {left right} {
         if {[info exists column($net,$side)]} {
