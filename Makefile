@@ -7,7 +7,7 @@ PYTHON ?= python3
 BENCHES := divide sensitivity quiet tia_loop testmode
 
 PDK_ROOT ?= /opt/pdk
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all build deps sim test layout test-python test-logic logic-bench logic-reset signoff trim headroom buffer open_loop $(BENCHES) clean
