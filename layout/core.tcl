@@ -334,6 +334,14 @@ proc mosrow {name xc ybottom segments tracks gtop gbot ringnet {ends 0}} {
     set ::centre($name) $yc
 }
 
+# the kit's resistor generator for the width in the size table
+proc resistor {key} {
+    set p [lrange [dict get $::sizes $key] 1 end]
+    set w [dict get $p w]
+    set type [format res_high_po_%dp%02d [expr {int($w)}] [expr {round(($w - int($w)) * 100)}]]
+    return [device $type [list l [dict get $p l]]]
+}
+
 # Resistor rows: {instance size bottom-net top-net}, bottoms aligned
 proc resrow {name xc ybottom resistors} {
     global sizes rows
@@ -341,10 +349,7 @@ proc resrow {name xc ybottom resistors} {
     set total 0.0
     foreach r $resistors {
         lassign $r inst key
-        set size [dict get $sizes $key]
-        set w [dict get [lrange $size 1 end] w]
-        set type [format res_high_po_%sp%02d [expr {int($w)}] [expr {round(($w - int($w)) * 100)}]]
-        set dev [device $type [list l [dict get [lrange $size 1 end] l]]]
+        set dev [resistor $key]
         lassign [dict get [lindex $dev 1] fixed] fx1 fy1 fx2 fy2
         lappend cells [list $r $dev]
         set total [expr {$total + $fx2 - $fx1 + 0.6}]
@@ -593,7 +598,6 @@ proc rowwidth {segments} {
 # side row tracks: m2 to the row's inner end, up to m4, across to the column
 proc siderow {name side} {
     global rows column
-    set sign [expr {$side eq "left" ? 1 : -1}]
     lassign $rows($name) rx1 ry1 rx2 ry2
     set inner [expr {$side eq "left" ? $rx2 + 0.6 : $rx1 - 0.6}]
     foreach key [array names rows $name,*] {
@@ -615,8 +619,6 @@ proc m4column {net side x y} {
     colpoint $net $side $y
 }
 
-set cf [dict get $sizes core_cf]
-set sy 0.0
 foreach side {left right} sign {-1 1} {
     set p [expr {$side eq "left" ? "p" : "n"}]
     set flip [expr {$side eq "right"}]
@@ -633,9 +635,7 @@ foreach side {left right} sign {-1 1} {
 
     # gate bias resistor under the MIM, vgm_local end on top
     set rb [list [list XRB[string toupper $p] core_rb gm_$p vgm_local]]
-    set dev [device res_high_po_[string map {. p} [format %.2f [dict get [lrange [dict get $sizes core_rb] 1 end] w]]] \
-        [list l [dict get [lrange [dict get $sizes core_rb] 1 end] l]]]
-    lassign [dict get [lindex $dev 1] fixed] fx1 fy1 fx2 fy2
+    lassign [dict get [lindex [resistor core_rb] 1] fixed] fx1 fy1 fx2 fy2
     set rby [expr {[lindex $plate 1] - $gap - ($fy2 - $fy1) - 0.7}]
     foreach pad [resrow rb$p [expr {$sign * ($outer + 3.0)}] $rby $rb] {
         lassign $pad inst net x y1 y2
@@ -697,7 +697,6 @@ foreach side {left right} {
 }
 
 # vgm filter resistor left of the filter MIM, vgm end at the bottom
-set rgm [dict get $sizes core_rgm]
 set pads [resrow rgm [expr {[lindex $plate 0] - 3.0}] [lindex $plate 1] {{XRGM core_rgm vgm vgm_local}}]
 foreach pad $pads {
     lassign $pad inst net x y1 y2
@@ -724,17 +723,24 @@ set bottom 1e9
 foreach key [array names colpts] {
     foreach y $colpts($key) { set bottom [expr {min($bottom, $y)}] }
 }
-set portnets {lo_p lo_n ib_mix ib_mixp ib_tia ib_tiap ib_fol tia_p tia_n rf_p rf_n vdd vss}
-foreach key [array names colpts] {
+# Bias, supply and LO pins are brought to the bottom edge. The TIA and
+# feedback pins stay at the lower end of their columns, so as not to load
+# those nodes with more wire.
+set edgenets {lo_p lo_n ib_mix ib_mixp ib_tia ib_tiap ib_fol vdd vss}
+set endnets {tia_p tia_n rf_p rf_n}
+foreach key [lsort [array names colpts]] {
     lassign [split $key ,] net side
     set ys [lsort -real $colpts($key)]
     set y1 [lindex $ys 0]
     set y2 [lindex $ys end]
     set x $column($net,$side)
     set h [expr {$colwidth($net) / 2.0}]
-    if {$net in $portnets && ![info exists pin($net)]} {
+    if {$net in $edgenets && ![info exists pin($net)]} {
         set y1 [expr {$bottom - 4.0}]
         set pin($net) [list metal3 [expr {$x - $h}] $y1 [expr {$x + $h}] [expr {$y1 + 1.0}]]
+    }
+    if {$net in $endnets && ![info exists pin($net)]} {
+        set pin($net) [list metal3 [expr {$x - $h}] [expr {$y1 - 0.3}] [expr {$x + $h}] [expr {$y1 + 0.7}]]
     }
     rect metal3 [expr {$x - $h}] [expr {$y1 - 0.3}] [expr {$x + $h}] [expr {$y2 + 0.3}]
 }
