@@ -17,10 +17,4 @@ XRBN vgm_local gm_n vss sky130_fd_pr__res_high_po w=1.41 l=0.86
 * vgm filter, the resistors' common point must be quiet
 XRGM vgm vgm_local vss sky130_fd_pr__res_high_po w=0.35 l=10
 XCGM vgm_local vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-
-* wire loads and MIM bottom plates
-CWFP fb_p vss 12f
-CWFN fb_n vss 12f
-CWGP gm_p vss 4f
-CWGN gm_n vss 4f
 .ends core

@@ -10,8 +10,4 @@ XM2 vdd in_n out_n vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=
 XMREF ib_fol ib_fol vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS1 out_p ib_fol vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=17.4 pd=145 ps=145
 XMS2 out_n ib_fol vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=24 ad=17.4 as=17.4 pd=145 ps=145
-
-* wire loads
-CWOP out_p vss 10f
-CWON out_n vss 10f
 .ends follower

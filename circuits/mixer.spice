@@ -28,10 +28,4 @@ XMB1 src_p ib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=1 nf=20 ad=18.3 a
 XMB2 src_n ib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=1 nf=20 ad=18.3 as=18.3 pd=138 ps=138
 XMP1 out_p ib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=252 l=1 nf=40 ad=36.5 as=36.5 pd=277 ps=277
 XMP2 out_n ib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=252 l=1 nf=40 ad=36.5 as=36.5 pd=277 ps=277
-
-* wire loads
-CWSP src_p vss 5f
-CWSN src_n vss 5f
-CWOP out_p vss 10f
-CWON out_n vss 10f
 .ends mixer

@@ -30,8 +30,4 @@ XMP2 out_n ib_tiap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.
 * at fin and 3 fout against fout. More starves ss_hot at 5.06 GHz unless
 * trimmed up. Less lets ff_cold lose the divided mode at 200 mV.
 XCLP out_p out_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-
-* wire loads
-CWOP out_p vss 8f
-CWON out_n vss 8f
 .ends tia
