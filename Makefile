@@ -66,10 +66,11 @@ clean:
 trim:
 	$(PYTHON) tools/trim.py --record
 
-# loop budget at every corner, writes runs/loop_budget.md; for one point, for example
+# loop budget at every corner, writes runs/loop_budget.md (SCHEMATIC=1:
+# runs/loop_budget_schematic.md); for one point, for example
 # make budget CORNER=ff_cold FIN=4.7e9 VIN=0.2, which writes build/budget/loop_budget.md
 budget:
-	$(PYTHON) tools/budget.py --record \
+	$(PYTHON) tools/budget.py --record $(if $(SCHEMATIC),--schematic) \
 		$(if $(filter command line environment,$(origin CORNER)),--corner $(CORNER)) \
 		$(if $(FIN),--fin $(FIN)) $(if $(VIN),--vin $(VIN))
 
