@@ -84,3 +84,30 @@ def test_searches_fail_outside_signoff(script, tmp_path):
     assert done.returncode != 0
     assert "is not set" in done.stderr
     assert "=" not in done.stdout
+
+
+# extracted check of make trim
+
+LINES = """divide ss_hot fin=4700000000.0 trim_code=1.0 vin=0.09: vout_pp=0.41, divides=1, swing_mv=412.5
+divide ss_hot fin=5060000000.0 trim_code=1.0 vin=0.09: vout_pp=0.0002, divides=0, swing_mv=0.2
+row divides, met on the extracted layout: 1 (at least 1) at ss_hot fin=4700000000.0
+"""
+
+
+def test_divide_lines_reads_each_edge():
+    found = trim.divide_lines(LINES, "ss_hot")
+    assert found == {4.70e9: (1, 412.5), 5.06e9: (0, 0.2)}
+
+
+def test_divide_lines_ignores_other_corners():
+    assert trim.divide_lines(LINES, "ss_cold") == {}
+
+
+def test_divide_lines_repeated_edge_fails():
+    with pytest.raises(ValueError):
+        trim.divide_lines(LINES + LINES.splitlines()[0] + "\n", "ss_hot")
+
+
+def test_divide_lines_without_divides_fails():
+    with pytest.raises(KeyError):
+        trim.divide_lines("divide tt fin=4700000000.0 vin=0.09: vout_pp=0.4, swing_mv=400\n", "tt")

@@ -2,8 +2,9 @@
 """Trim search, as the tester runs it: the lowest code that divides at both band edges.
 
 Run at one corner through signoff (command bench "trim"), it prints
-trim_code. With --record it runs that bench at every corner and writes
-benches/trim_codes.spice and runs/trim.csv.
+trim_code. With --record it runs that bench on the schematic at every corner,
+writes benches/trim_codes.spice, then runs the divide bench on the extracted
+core at each recorded code and both edges, and writes both to runs/trim.csv.
 """
 
 import argparse
@@ -43,25 +44,54 @@ def search(folder, header, netlist):
     return lowest_code(decide)
 
 
+def extracted_result(corner, code):
+    """{fin: (divides, swing_mv)} of the extracted core at both edges, or None."""
+    done = subprocess.run(
+        ["signoff", "sim", "signoff/rivdiv.toml", "divide", "--corner", corner,
+         "--samples", "0", "-j", "2", "--out", f"build/trim/extracted/{corner}",
+         "--at", "fin=" + ",".join(f"{fin:g}" for fin in EDGES),
+         "--at", f"vin={DRIVE:g}", "--at", f"trim_code={code}"],
+        cwd=ROOT, capture_output=True, text=True)
+    try:
+        found = divide_lines(done.stdout, corner)
+    except (KeyError, ValueError) as error:
+        print(f"trim: {corner}: unreadable divide line ({error})", file=sys.stderr)
+        return None
+    if done.returncode != 0 or sorted(found) != sorted(EDGES):
+        sys.stderr.write(done.stderr)
+        return None
+    return found
+
+
+def divide_lines(text, corner):
+    """{fin: (divides, swing_mv)} from the lines that signoff sim prints for each divide run."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(rf"divide {corner} fin=([\d.e+]+) .*: (.*)$", line)
+        if not match:
+            continue
+        figures = dict(item.split("=", 1) for item in match.group(2).split(", "))
+        fin = float(match.group(1))
+        if fin in found:
+            raise ValueError(f"two divide runs at {fin:g} Hz")
+        found[fin] = (int(float(figures["divides"])), float(figures["swing_mv"]))
+    return found
+
+
 def record():
     rows = []
     for corner in CORNERS:
         done = subprocess.run(
-            ["signoff", "sim", "signoff/rivdiv.toml", "trim", "--corner", corner],
+            ["signoff", "sim", "signoff/rivdiv.toml", "trim", "--corner", corner, "--schematic"],
             cwd=ROOT, capture_output=True, text=True)
         found = re.search(r"trim_code\s*=\s*(\d+)", done.stdout)
         code = int(found.group(1)) if found else None
         rows.append((corner, code, done.returncode))
         print(f"trim: {corner} code {code if code is not None else 'none'}")
 
-    with open(ROOT / "runs" / "trim.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["corner", "code", "signoff_exit"])
-        for corner, code, status in rows:
-            writer.writerow([corner, "" if code is None else code, status])
-
     missing = [corner for corner, code, _ in rows if code is None]
     if missing:
+        write_table(rows, {})
         print(f"trim: no code divides at {', '.join(missing)}; "
               f"benches/trim_codes.spice is left as it was", file=sys.stderr)
         return 1
@@ -72,7 +102,35 @@ def record():
         "* lowest code dividing at 4.70 and 5.06 GHz with 90 mV, schematic\n"
         "* trim_code is picked by corner_index (tt 0, ss_cold 1, ss_hot 2, ff_cold 3)\n"
         f".param {codes}\n")
-    return 0
+
+    extracted = {}
+    for corner, code, _ in rows:
+        extracted[corner] = extracted_result(corner, code)
+        if extracted[corner] is None:
+            print(f"trim: {corner}: the extracted divide runs at code {code} failed",
+                  file=sys.stderr)
+            continue
+        for fin, (divides, swing) in sorted(extracted[corner].items()):
+            print(f"trim: {corner} extracted at code {code}, {fin / 1e9:.2f} GHz "
+                  f"divides {divides} swing {swing:.0f} mV")
+    write_table(rows, extracted)
+    return 0 if all(extracted.values()) else 1
+
+
+def write_table(rows, extracted):
+    """runs/trim.csv: the schematic search and the extracted check at each code."""
+    header = ["corner", "code", "signoff_exit"]
+    for fin in EDGES:
+        header += [f"extracted_divides_{fin / 1e9:.2f}GHz", f"extracted_swing_mv_{fin / 1e9:.2f}GHz"]
+    with open(ROOT / "runs" / "trim.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        for corner, code, status in rows:
+            row = [corner, "" if code is None else code, status]
+            checked = extracted.get(corner)
+            for fin in EDGES:
+                row += list(checked[fin]) if checked else ["", ""]
+            writer.writerow(row)
 
 
 def main(argv=None):
