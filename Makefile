@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 BENCHES := divide sensitivity quiet tia_loop testmode
 
-.PHONY: all build deps sim test test-python test-logic logic-bench logic-reset signoff trim headroom buffer open_loop $(BENCHES) clean
+.PHONY: all build deps sim test test-python test-logic logic-bench logic-reset signoff trim map headroom buffer open_loop $(BENCHES) clean
 
 all: build
 
@@ -51,6 +51,14 @@ clean:
 # trim search at every corner, writes benches/trim_codes.spice and runs/trim.csv
 trim:
 	$(PYTHON) tools/trim.py --record
+
+# Lock map at one corner, writes runs/lock_map_CORNER.csv and .png. JOBS caps the
+# ngspice runs at once, LABEL is appended to the names, and FIN or VIN (comma
+# separated, Hz and V) run a subset, which stays in build/map/CORNER.
+JOBS ?= 3
+map:
+	LOCK_MAP_JOBS=$(JOBS) LOCK_MAP_LABEL=$(LABEL) LOCK_MAP_FIN=$(FIN) LOCK_MAP_VIN=$(VIN) \
+	signoff sim signoff/rivdiv.toml map --corner $(CORNER) --samples 0 --out build/map/$(CORNER)
 
 # review runs on the schematic, with device names (headroom) or no row (buffer, open_loop)
 headroom buffer open_loop:
