@@ -16,7 +16,7 @@ build/cosim/rivdiv_test_cosim.so: rtl/rivdiv_test.sv rtl/rivdiv_test_cosim.sv to
 	sh tools/build_cosim.sh
 
 deps:
-	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -c "import pytest, numpy, matplotlib" >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet -r requirements.txt
 
 # the divider at the typical corner
 sim: divide
