@@ -106,9 +106,9 @@ def code_revision():
     try:
         commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT,
                                 capture_output=True, text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches",
-                                  "tools", "signoff"], cwd=ROOT, capture_output=True,
-                                 text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                                  "circuits", "benches", "tools", "signoff"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         raise MapError("git cannot name the commit of the code") from None
     return commit + (" with uncommitted changes" if changed else "")
