@@ -59,6 +59,7 @@ Other targets:
 | `make build` | builds the test logic's d_cosim library with Verilator, from source, into build/ |
 | `make divide` (also `sensitivity`, `quiet`, `tia_loop`, `testmode`, `headroom`) | one bench at one corner, `CORNER=tt` by default |
 | `make trim` | the trim search at every corner; writes benches/trim_codes.spice and runs/trim.csv |
+| `make map` | the lock map at one corner (`CORNER=tt`): the divide bench over 4.4 to 5.4 GHz in 100 MHz steps at 60, 90, 120, 200 and 300 mV, at the recorded trim code; writes runs/lock_map_CORNER.csv and .png. `JOBS=3` caps the ngspice runs at once, `LABEL=first_cut` is added to the names, `FIN=4.7e9,4.8e9` or `VIN=0.2` runs a subset, which stays in build/map/CORNER |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 
 `.ci/run` installs what it needs, runs `make test`, builds, runs `signoff run` on every configuration and prints the pending list.
@@ -74,4 +75,4 @@ Other targets:
 | tests/ | pytest tests of the measurement, own test inputs (cases/) and planted faults (faults/) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review, the datasheet and short notes on design failures |
-| runs/ | recorded sweeps and CI times |
+| runs/ | recorded sweeps, lock maps, crossing-corner runs and CI times |
