@@ -210,3 +210,14 @@ def test_full_map_has_55_points():
     assert len(lock_map.FINS) * len(lock_map.DRIVES) == 55
     assert lock_map.FINS[0] == 4.4e9 and lock_map.FINS[-1] == 5.4e9
     assert lock_map.run_name(4.7e9, 0.09) == "fin4.70GHz_vin90mV"
+    assert lock_map.run_name(4.88e9, 0.0575) == "fin4.88GHz_vin57.5mV"
+
+
+def test_points_in_one_folder_fail(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setattr(divider_runs, "environment", lambda: (header, header, tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setattr(lock_map, "simulate_point", lambda *args: pytest.fail("ran a point"))
+    assert lock_map.main(["--fin", "4.880e9,4.881e9", "--vin", "0.2"]) == 1
+    assert "share a run folder" in capsys.readouterr().err

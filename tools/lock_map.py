@@ -42,7 +42,7 @@ def values(text):
 
 
 def run_name(fin, vin):
-    return f"fin{fin / 1e9:.2f}GHz_vin{vin * 1e3:.0f}mV"
+    return f"fin{fin / 1e9:.2f}GHz_vin{vin * 1e3:.4g}mV"
 
 
 def judge(record):
@@ -199,6 +199,12 @@ def main(argv=None):
         fins = options.fin or FINS
         drives = options.vin or DRIVES
         points = [(fin, vin) for vin in drives for fin in fins]
+
+        # two points in one run folder would overwrite each other's record
+        names = [run_name(fin, vin) for fin, vin in points]
+        if len(set(names)) != len(names):
+            raise MapError("two points share a run folder name, space them 10 MHz and "
+                           "0.1 mV apart or more")
         results = run_map(points, lambda fin, vin: simulate_point(folder, header, netlist,
                                                                   fin, vin), options.jobs)
     except (divider_runs.RunError, MapError) as error:
