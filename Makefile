@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build deps sim test layout test-python test-logic logic-bench logic-reset signoff trim budget headroom buffer open_loop tia_input $(BENCHES) clean
+.PHONY: all build deps sim test layout test-python test-logic logic-bench logic-reset signoff trim budget map headroom buffer open_loop tia_input $(BENCHES) clean
 
 all: build
 
@@ -30,7 +30,7 @@ build/layout/core.gds: layout/core.tcl layout/render.py
 	$(KLAYOUT_PYTHON) layout/render.py $@ doc/layout_core.png --cell core --width 900
 
 deps:
-	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -c "import pytest, numpy, matplotlib" >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet -r requirements.txt
 
 # the divider at the typical corner
 sim: divide
@@ -73,6 +73,16 @@ budget:
 	$(PYTHON) tools/budget.py --record $(if $(SCHEMATIC),--schematic) \
 		$(if $(filter command line environment,$(origin CORNER)),--corner $(CORNER)) \
 		$(if $(FIN),--fin $(FIN)) $(if $(VIN),--vin $(VIN))
+
+# Lock map at one corner, writes runs/lock_map_CORNER.csv and .png. JOBS caps the
+# ngspice runs at once, LABEL is appended to the names, SCHEMATIC=1 maps the
+# schematic in place of the extracted core, and FIN or VIN (comma separated,
+# Hz and V) run a subset, which stays in build/map/CORNER.
+JOBS ?= 3
+map:
+	LOCK_MAP_JOBS=$(JOBS) LOCK_MAP_LABEL=$(LABEL) LOCK_MAP_FIN=$(FIN) LOCK_MAP_VIN=$(VIN) \
+	LOCK_MAP_NETLIST=$(if $(SCHEMATIC),schematic,extracted) \
+	signoff sim signoff/rivdiv.toml map --corner $(CORNER) --samples 0 --out build/map/$(CORNER)$(LABEL) $(if $(SCHEMATIC),--schematic)
 
 # review runs on the schematic, with device names (headroom) or no row (buffer, open_loop, tia_input)
 headroom buffer open_loop tia_input:
