@@ -82,7 +82,7 @@ JOBS ?= 3
 map:
 	LOCK_MAP_JOBS=$(JOBS) LOCK_MAP_LABEL=$(LABEL) LOCK_MAP_FIN=$(FIN) LOCK_MAP_VIN=$(VIN) \
 	LOCK_MAP_NETLIST=$(if $(SCHEMATIC),schematic,extracted) \
-	signoff sim signoff/rivdiv.toml map --corner $(CORNER) --samples 0 --out build/map/$(CORNER)$(LABEL) $(if $(SCHEMATIC),--schematic)
+	signoff sim signoff/rivdiv.toml map --corner $(CORNER) --samples 0 --out build/map/$(CORNER)$(if $(LABEL),_$(LABEL)) $(if $(SCHEMATIC),--schematic)
 
 # review runs on the schematic, with device names (headroom) or no row (buffer, open_loop, tia_input)
 headroom buffer open_loop tia_input:
