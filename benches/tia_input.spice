@@ -1,6 +1,11 @@
 rivdiv TIA input impedance and transimpedance, beside a plain resistive load
 .include $ROOT/benches/drive.spice
 
+* the TIA and its neighbours as leaf blocks, on the schematic
+.include $ROOT/circuits/mixer.spice
+.include $ROOT/circuits/tia.spice
+.include $ROOT/circuits/follower.spice
+
 VTEST test_en 0 0
 
 * no VCO drive, the quad at balance
