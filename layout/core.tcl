@@ -4,21 +4,22 @@
 # the number of generator instances (split) that share the fingers.
 set sizes {
     mix_gm     {nfet_01v8_lvt  w 60    l 0.15 nf 12 split 2}
-    mix_quad   {nfet_01v8_lvt  w 30    l 0.15 nf 6  split 2}
+    mix_quad   {nfet_01v8_lvt  w 36    l 0.18 nf 6  split 2}
     mix_tail   {nfet_01v8      w 240   l 0.5  nf 48 split 2}
     mix_ref    {nfet_01v8      w 4     l 0.5  nf 1  split 1}
-    mix_src    {pfet_01v8_lvt  w 126   l 0.5  nf 30 split 2}
-    mix_sref   {pfet_01v8_lvt  w 4.2   l 0.5  nf 1  split 1}
+    mix_src    {pfet_01v8_lvt  w 252   l 1    nf 40 split 4}
+    mix_bleed  {pfet_01v8_lvt  w 126   l 1    nf 20 split 2}
+    mix_sref   {pfet_01v8_lvt  w 12.6  l 1    nf 1  split 1}
     tia_pair   {nfet_01v8_lvt  w 60    l 0.15 nf 12 split 2}
     tia_tail   {nfet_01v8      w 240   l 0.5  nf 48 split 2}
     tia_ref    {nfet_01v8      w 4     l 0.5  nf 1  split 1}
-    tia_src    {pfet_01v8_lvt  w 120   l 0.35 nf 24 split 2}
+    tia_src    {pfet_01v8_lvt  w 120   l 0.35 nf 24 split 4}
     tia_sref   {pfet_01v8_lvt  w 4     l 0.35 nf 1  split 1}
     fol_m      {nfet_01v8_lvt  w 80    l 0.15 nf 16 split 1}
     fol_sink   {nfet_01v8      w 120   l 0.5  nf 24 split 1}
     fol_ref    {nfet_01v8      w 4     l 0.5  nf 1  split 1}
     tia_rl     {res_high_po    w 1.41  l 2.92}
-    tia_rf     {res_high_po    w 1.41  l 7.77}
+    tia_rf     {res_high_po    w 1.41  l 5.2}
     tia_clp    {cap_mim_m3_1   w 7     l 7}
     core_cf    {cap_mim_m3_1   w 12    l 12}
     core_rb    {res_high_po    w 1.41  l 0.86}
@@ -144,6 +145,15 @@ proc fingers {key} {
     return [list [lindex $size 0] [expr {double([dict get $p w]) / $nf}] [dict get $p l] [expr {$nf / $split}]]
 }
 
+# left end of a row of the given width: about its centre, or from one end
+proc rowstart {x total align} {
+    switch $align {
+        left { return $x }
+        right { return [expr {$x - $total}] }
+        default { return [expr {$x - $total / 2.0}] }
+    }
+}
+
 # Transistor rows
 #
 # A row is a line of generator instances that share their guard rings. Each
@@ -153,7 +163,7 @@ proc fingers {key} {
 # kit's short devices alternate top and bottom contacts, so every segment
 # gets an m1 strap on both ends joined by a jumper inside its ring, and the
 # gate reaches the row's top (gtop) or bottom (gbot) m2 track from there.
-proc mosrow {name xc ybottom segments tracks gtop gbot ringnet {ends 0}} {
+proc mosrow {name xc ybottom segments tracks gtop gbot ringnet {ends 0} {align centre} {ycentre ""}} {
     global sizes rows
     set cells {}
     set total 0.0
@@ -183,13 +193,14 @@ proc mosrow {name xc ybottom segments tracks gtop gbot ringnet {ends 0}} {
     # Segments right of the axis are drawn as mirror images, jumper on their
     # left, so that both halves of a pair reach their gate track alike. Where
     # the two kinds meet, the rings are split so the jumpers keep apart.
-    set x [expr {$xc - $total / 2.0}]
+    set x [rowstart $xc $total $align]
+    set start $x
     set last 0
     set mirrored {}
     foreach c $cells {
         lassign [dict get [lindex $c 5 1] fixed] fx1 fy1 fx2 fy2
         set flip [expr {$x + [lindex $c 6] + ($fx2 - $fx1) / 2.0 > 0.3}]
-        if {$flip && !$last && [lindex $c 6] == 0.0 && $x > $xc - $total / 2.0} {
+        if {$flip && !$last && [lindex $c 6] == 0.0 && $x > $start} {
             lset c 6 0.6
             set total [expr {$total + 0.6}]
         }
@@ -205,6 +216,7 @@ proc mosrow {name xc ybottom segments tracks gtop gbot ringnet {ends 0}} {
         set low [expr {min($low, $fy1)}]
     }
     set yc [expr {$ybottom + 0.35 - $low}]
+    if {$ycentre ne ""} { set yc $ycentre }
 
     # tracks between the strip ends of the lowest segment
     set wmin 1e9; set padmax 0.0
@@ -227,9 +239,10 @@ proc mosrow {name xc ybottom segments tracks gtop gbot ringnet {ends 0}} {
     set ytop [q [expr {$yc + $padmax}]]
     set ybot [q [expr {$yc - $padmax}]]
 
-    set x [expr {$xc - $total / 2.0}]
+    set x [rowstart $xc $total $align]
     set xmin $x
     set spans [dict create]
+    set rings {}
     set ringbottom 1e9; set ringtop -1e9
     foreach c $cells {
         lassign $c seg type w l fingers dev sep flip
@@ -242,6 +255,7 @@ proc mosrow {name xc ybottom segments tracks gtop gbot ringnet {ends 0}} {
         set x [expr {$x + $fx2 - $fx1}]
         set ringbottom [expr {min($ringbottom, $yc + $fy1)}]
         set ringtop [expr {max($ringtop, $yc + $fy2)}]
+        lappend rings [list [expr {$cx + $fx1}] [expr {$yc + $fy1}] [expr {$cx + $fx2}] [expr {$yc + $fy2}]]
 
         set gates {}
         foreach t {nmos nmoslvt pmos pmoslvt} {
@@ -314,7 +328,14 @@ proc mosrow {name xc ybottom segments tracks gtop gbot ringnet {ends 0}} {
     }
     set xmax $x
     if {[string match pfet* [lindex $cells 0 1]]} {
-        rect nwell [expr {$xmin - 0.265}] [expr {$ringbottom - 0.265}] [expr {$xmax + 0.265}] [expr {$ringtop + 0.265}]
+        # each ring's own well, and the band they all share across the gaps
+        set low -1e9; set high 1e9
+        foreach r $rings {
+            lassign $r a b c d
+            rect nwell [expr {$a - 0.265}] [expr {$b - 0.265}] [expr {$c + 0.265}] [expr {$d + 0.265}]
+            set low [expr {max($low, $b)}]; set high [expr {min($high, $d)}]
+        }
+        rect nwell [expr {$xmin - 0.265}] [expr {$low - 0.265}] [expr {$xmax + 0.265}] [expr {$high + 0.265}]
     }
 
     # m2 tracks over the row
@@ -342,8 +363,9 @@ proc resistor {key} {
     return [device $type [list l [dict get $p l]]]
 }
 
-# Resistor rows: {instance size bottom-net top-net}, bottoms aligned
-proc resrow {name xc ybottom resistors} {
+# Resistor rows: {instance size bottom-net top-net}, bottoms aligned. Each
+# contact gets its cuts at its outer end.
+proc resrow {name xc ybottom resistors {align centre}} {
     global sizes rows
     set cells {}
     set total 0.0
@@ -355,7 +377,7 @@ proc resrow {name xc ybottom resistors} {
         set total [expr {$total + $fx2 - $fx1 + 0.6}]
     }
     set total [expr {$total - 0.6}]
-    set x [expr {$xc - $total / 2.0}]
+    set x [rowstart $xc $total $align]
     set xmin $x
     set top -1e9
     set pads {}
@@ -372,7 +394,8 @@ proc resrow {name xc ybottom resistors} {
         foreach v [dict get $shapes viali] {
             lassign $v x1 y1 x2 y2
             set net [expr {$y1 < 0 ? $bnet : $tnet}]
-            lappend pads [list $inst $net [expr {$cx + ($x1 + $x2) / 2.0}] [expr {$cy + $y1}] [expr {$cy + $y2}]]
+            set yvia [expr {$y1 < 0 ? $y1 + 0.35 : $y2 - 0.35}]
+            lappend pads [list $inst $net [expr {$cx + ($x1 + $x2) / 2.0}] [expr {$cy + $y1}] [expr {$cy + $y2}] [q [expr {$cy + $yvia}]]]
         }
     }
     set rows($name) [list $xmin $ybottom [expr {$x - 0.6}] [expr {$top + 0.35}]]
@@ -414,20 +437,41 @@ proc mim {inst key x y {flip 0}} {
 
 # Floorplan
 #
-# The centre column holds the mixer, TIA and their current sources in rows,
-# each pair split left and right of x = 0 so that every matched device has
-# its centroid on the axis. Nets of the p half route in the left channel and
-# nets of the n half in the right one, mirror images of each other. Followers,
-# their sinks, the return MIMs and the gate-bias resistors sit outside the
-# channels on their own side.
+# The blocks are stacked on the centre line in signal order: mixer tail, gm
+# pair, quad, mixer PMOS sources, TIA pair, TIA PMOS, loop low-pass and TIA
+# tail. Every pair is split left and right of x = 0 so that each matched
+# device has its centroid on the axis, and rows that share a signal net are
+# neighbours joined by short m3 straps. The quad bleed, the TIA resistors, the
+# followers and the return MIMs sit beside the row they serve, p half on the
+# left. Bias and supply nets leave the rows sideways to channels outside all
+# of it, and the vgm filter sits under the stack.
 
 load core
 box values 0 0 0 0
 set gap 1.2
-proc above {name} {
+proc above {args} {
     global rows gap
-    return [expr {[lindex $rows($name) 3] + $gap}]
+    set top -1e9
+    foreach name $args { set top [expr {max($top, [lindex $rows($name) 3])}] }
+    return [expr {$top + $gap}]
 }
+proc halfwidth {args} {
+    global rows
+    set half 0.0
+    foreach name $args {
+        set half [expr {max($half, -[lindex $rows($name) 0], [lindex $rows($name) 2])}]
+    }
+    return $half
+}
+
+# a row track lengthened to reach x
+proc reach {name net x} {
+    global rows
+    lassign $rows($name,$net) y h x1 x2
+    set rows($name,$net) [list $y $h [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+}
+
+# Mixer
 
 mosrow mt 0 0.0 {
     {XMT_a mix_tail tail ib_mix vss}
@@ -449,165 +493,185 @@ mosrow q 0 [above gm] {
     {XMQ3_b mix_quad mix_n lo_p src_n}
     {XMQ2_b mix_quad mix_n lo_n src_p}
     {XMQ1_b mix_quad mix_p lo_p src_p}
-} {src_p src_n mix_p mix_n} lo_p lo_n "" 1
+} {mix_p mix_n src_p src_n} lo_p lo_n "" 1
+
+# Bleed sources level with the quad, their source tracks in line with the
+# quad's, and the PMOS reference outside the left one. The reference is a
+# row of its own because its taller gate track would run into the mixer
+# PMOS above.
+set x [expr {[halfwidth q] + 1.5}]
+mosrow blp [expr {-$x}] 0 {
+    {XMB1_a mix_bleed src_p ib_mixp vdd}
+    {XMB2_a mix_bleed src_n ib_mixp vdd}
+} {vdd spare src_p src_n} ib_mixp "" vdd 0 right $centre(q)
+mosrow bln $x 0 {
+    {XMB2_b mix_bleed src_n ib_mixp vdd}
+    {XMB1_b mix_bleed src_p ib_mixp vdd}
+} {vdd spare src_p src_n} ib_mixp "" vdd 0 left $centre(q)
+mosrow mref [expr {[lindex $rows(blp) 0] - 0.6}] 0 {
+    {XMPREF mix_sref gate ib_mixp vdd}
+} {vdd spare src_p src_n} ib_mixp "" vdd 0 right $centre(q)
+rect nwell [expr {[lindex $rows(mref) 2] - 0.3}] [expr {[lindex $rows(blp) 1] + 0.35 - 0.265}] \
+    [expr {[lindex $rows(blp) 0] + 0.3}] [expr {[lindex $rows(blp) 3] - 0.35 + 0.265}]
+foreach net {src_p src_n} {
+    foreach name {blp bln} {
+        lassign $rows($name,$net) y h x1 x2
+        reach q $net $x1
+        reach q $net $x2
+    }
+}
+
 # more room where the wells change
-mosrow mp 0 [expr {[above q] + 0.5}] {
+mosrow mp1 0 [expr {[above q blp bln] + 0.5}] {
     {XMP1_a mix_src mix_p ib_mixp vdd}
     {XMP2_a mix_src mix_n ib_mixp vdd}
-    {XMPREF mix_sref gate ib_mixp vdd}
     {XMP2_b mix_src mix_n ib_mixp vdd}
     {XMP1_b mix_src mix_p ib_mixp vdd}
 } {vdd mix_p mix_n} ib_mixp "" vdd
-mosrow tpp 0 [above mp] {
+mosrow mp2 0 [above mp1] {
+    {XMP2_c mix_src mix_n ib_mixp vdd}
+    {XMP1_c mix_src mix_p ib_mixp vdd}
+    {XMP1_d mix_src mix_p ib_mixp vdd}
+    {XMP2_d mix_src mix_n ib_mixp vdd}
+} {vdd mix_p mix_n} ib_mixp "" vdd
+
+# TIA
+
+mosrow tp 0 [expr {[above mp2] + 0.5}] {
+    {XT2_a tia_pair tia_p mix_n tail_t}
+    {XT1_a tia_pair tia_n mix_p tail_t}
+    {XT1_b tia_pair tia_n mix_p tail_t}
+    {XT2_b tia_pair tia_p mix_n tail_t}
+} {tail_t tia_n tia_p} mix_p mix_n "" 1
+mosrow tpp1 0 [expr {[above tp] + 0.5}] {
     {XTP1_a tia_src tia_p ib_tiap vdd}
     {XTP2_a tia_src tia_n ib_tiap vdd}
     {XTPREF tia_sref gate ib_tiap vdd}
     {XTP2_b tia_src tia_n ib_tiap vdd}
     {XTP1_b tia_src tia_p ib_tiap vdd}
 } {vdd tia_p tia_n} ib_tiap "" vdd
-set lower $rows(mp)
-set upper $rows(tpp)
-rect nwell [expr {max([lindex $lower 0], [lindex $upper 0])}] [lindex $lower 1] \
-    [expr {min([lindex $lower 2], [lindex $upper 2])}] [lindex $upper 3]
-set pads [resrow res 0 [expr {[above tpp] + 0.5}] {
-    {XRFN tia_rf mix_p rf_n}
-    {XRLP tia_rl tia_p vdd}
-    {XRLN tia_rl tia_n vdd}
-    {XRFP tia_rf mix_n rf_p}
-}]
-mosrow tp 0 [above res] {
-    {XT2_a tia_pair tia_p mix_n tail_t}
-    {XT1_a tia_pair tia_n mix_p tail_t}
-    {XT1_b tia_pair tia_n mix_p tail_t}
-    {XT2_b tia_pair tia_p mix_n tail_t}
-} {tail_t tia_n tia_p} mix_p mix_n "" 1
-mosrow tt 0 [above tp] {
+mosrow tpp2 0 [above tpp1] {
+    {XTP2_c tia_src tia_n ib_tiap vdd}
+    {XTP1_c tia_src tia_p ib_tiap vdd}
+    {XTP1_d tia_src tia_p ib_tiap vdd}
+    {XTP2_d tia_src tia_n ib_tiap vdd}
+} {vdd tia_p tia_n} ib_tiap "" vdd
+
+# Feedback resistors and loads beside the pair, bottoms level with its ring,
+# feedback resistors inside
+set rx [expr {[halfwidth tp tpp1 tpp2] + 1.0}]
+set rpads [concat \
+    [resrow rl [expr {-$rx}] [lindex $rows(tp) 1] {{XRLP tia_rl vdd tia_p} {XRFN tia_rf mix_p rf_n}} right] \
+    [resrow rr $rx [lindex $rows(tp) 1] {{XRFP tia_rf mix_n rf_p} {XRLN tia_rl vdd tia_n}} left]]
+
+# Followers beside the upper TIA PMOS row, tracks in line with it, so that
+# its vdd track runs on through the follower's. Their gates take the bottom
+# track, as the PMOS gate track runs past their tops to the channel.
+set fx [expr {[halfwidth tpp2] + 1.5}]
+mosrow folp [expr {-$fx}] 0 {{XF1 fol_m vdd tia_p out_p}} {vdd out_p spare} "" tia_p "" 0 right $centre(tpp2)
+mosrow foln $fx 0 {{XF2 fol_m vdd tia_n out_n}} {vdd out_n spare} "" tia_n "" 0 left $centre(tpp2)
+mosrow snkp [expr {-$fx}] [above folp] {
+    {XS1 fol_sink out_p ib_fol vss}
+    {XFREF fol_ref gate ib_fol vss}
+} {vss out_p} ib_fol "" vss 0 right
+mosrow snkn $fx [above foln] {{XS2 fol_sink out_n ib_fol vss}} {vss out_n} ib_fol "" vss 0 left
+set side(blp) left; set side(mref) left; set side(folp) left; set side(snkp) left
+set side(bln) right; set side(foln) right; set side(snkn) right
+
+# TIA low-pass MIM on the PMOS rows, then the TIA tail
+set ytop [above tpp2]
+set plate [mimplate tia_clp 0]
+lassign [mim XCLP tia_clp [expr {-([lindex $plate 0] + [lindex $plate 2]) / 2.0}] [expr {$ytop - [lindex $plate 1]}]] clptop clpstrip clpplate
+mosrow tt 0 [expr {max([lindex $clpplate 3] + $gap, [above snkp snkn])}] {
     {XTT_a tia_tail tail_t ib_tia vss}
     {XTREF tia_ref gate ib_tia vss}
     {XTT_b tia_tail tail_t ib_tia vss}
 } {vss tail_t} ib_tia "" vss
 
-# Routing channels
+# Loop return beside the gm row: the LO line in the gap beside the quad,
+# the gate bias resistor, then the MIM with its bottom plate towards the row.
+# The MIM stays below the bleed rows.
+set lox [q [expr {[halfwidth q] + 0.75}]]
+set rbx [expr {$lox + 0.7}]
+lassign [dict get [lindex [resistor core_rb] 1] fixed] fx1 fy1 fx2 fy2
+set rbwidth [expr {$fx2 - $fx1}]
+set padoff {}
+foreach v [dict get [lindex [resistor core_rb] 1] viali] {
+    lassign $v x1 y1 x2 y2
+    lappend padoff [expr {0.35 - $fy1 + ($y1 < 0 ? $y1 + 0.35 : $y2 - 0.35)}]
+}
+set padoff [lsort -real $padoff]
+set ygmp [lindex $rows(gm,gm_p) 0]
+set ygmn [lindex $rows(gm,gm_n) 0]
+set rbpads [concat \
+    [resrow rbp [expr {-$rbx}] [expr {$ygmp - [lindex $padoff end]}] {{XRBP core_rb vgm_local gm_p}} right] \
+    [resrow rbn $rbx [expr {$ygmn - [lindex $padoff 0]}] {{XRBN core_rb gm_n vgm_local}} left]]
+set cfx [expr {$rbx + $rbwidth + 0.8}]
+set cftop [expr {[lindex $rows(q) 1] - 0.5}]
+foreach p {p n} sign {-1 1} flip {0 1} {
+    set plate [mimplate core_cf $flip]
+    set mx [expr {$p eq "p" ? -$cfx - [lindex $plate 2] : $cfx - [lindex $plate 0]}]
+    lassign [mim XCF[string toupper $p] core_cf $mx [expr {$cftop - [lindex $plate 3]}] $flip] top strip plate
+    set cfplate($p) $plate
+    set pin(fb_$p) [concat metal4 $top]
+    set stripx [q [expr {([lindex $strip 0] + [lindex $strip 2]) / 2.0}]]
+    set y [lindex $rows(gm,gm_$p) 0]
+    reach gm gm_$p $stripx
+    via via2 $stripx $y
+}
+
+# vgm filter under the stack: its MIM's top plate is the vgm_local bus
+set ybus [expr {[lindex $rows(mt) 1] - 1.0}]
+set plate [mimplate core_cgm 0]
+lassign [mim XCGM core_cgm [expr {-([lindex $plate 0] + [lindex $plate 2]) / 2.0}] [expr {$ybus - 1.0 - [lindex $plate 3]}]] cgmtop cgmstrip cgmplate
+set x [q [expr {([lindex $cgmtop 0] + [lindex $cgmtop 2]) / 2.0}]]
+wire metal4 1.0 $x [expr {[lindex $cgmtop 3] - 1.0}] $x $ybus
+rect metal4 [expr {-$rbx - $rbwidth}] [expr {$ybus - 0.3}] [expr {$rbx + $rbwidth}] [expr {$ybus + 0.3}]
+lassign [dict get [lindex [resistor core_rgm] 1] fixed] fx1 fy1 fx2 fy2
+set rgmpads [resrow rgm [expr {-$lox - 1.0}] [lindex $cgmplate 1] {{XRGM core_rgm vgm vgm_local}} right]
+foreach pad $rgmpads {
+    lassign $pad inst net x y1 y2 y
+    stack 1 4 $x $y
+    if {$net eq "vgm_local"} {
+        wire metal4 0.6 $x $y $x $ybus
+    } else {
+        rect metal4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+        set pin(vgm) [list metal4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]]
+    }
+}
+
+
+# Routing channels, outside everything above
 
 set half 0.0
-foreach name {mt gm q mp tpp res tp tt} {
-    set half [expr {max($half, -[lindex $rows($name) 0], [lindex $rows($name) 2])}]
+foreach name [array names rows] {
+    if {[string first , $name] < 0} { set half [expr {max($half, [halfwidth $name])}] }
+}
+foreach p {p n} {
+    set half [expr {max($half, -[lindex $cfplate($p) 0], [lindex $cfplate($p) 2])}]
 }
 set channel {
-    lo      0.5
-    mix     0.5
-    ib_a    0.5
-    ib_b    0.5
-    rf      0.5
-    tia     0.8
-    gm      0.8
-    vgm_local 0.5
+    ib_mixp 0.5
+    ib_tiap 0.5
+    ib_mix  0.5
+    ib_tia  0.5
+    ib_fol  0.5
     vdd     1.6
     vss     1.6
-    out     0.8
-    ib_fol  0.5
-}
-set sidenets {
-    left  {lo lo_p mix mix_p ib_a ib_mix ib_b ib_mixp rf rf_p tia tia_p gm gm_p vgm_local vgm_local vdd vdd vss vss out out_p ib_fol ib_fol}
-    right {lo lo_n mix mix_n ib_a ib_tia ib_b ib_tiap rf rf_n tia tia_n gm gm_n vgm_local vgm_local vdd vdd vss vss out out_n ib_fol ib_fol}
 }
 set x [expr {$half + 1.0}]
-foreach {slot width} $channel {
+foreach {net width} $channel {
     set x [expr {$x + $width / 2.0}]
-    foreach side {left right} sign {-1 1} {
-        set net [dict get [dict get $sidenets $side] $slot]
-        set column($net,$side) [q [expr {$sign * $x}]]
-        set colwidth($net) $width
+    foreach s {left right} sign {-1 1} {
+        set column($net,$s) [q [expr {$sign * $x}]]
     }
+    set colwidth($net) $width
     set x [expr {$x + $width / 2.0 + 0.6}]
 }
-set outer [expr {$x + 0.4}]
-
-# Centre rows to the channels
 
 proc colpoint {net side y} {
     global colpts
     lappend colpts($net,$side) $y
-}
-
-foreach key [array names rows *,*] {
-    lassign [split $key ,] name net
-    lassign $rows($key) y h x1 x2
-    foreach side {left right} {
-        if {[info exists column($net,$side)]} {
-            set cx $column($net,$side)
-            set x1 [expr {min($x1, $cx)}]
-            set x2 [expr {max($x2, $cx)}]
-            colpoint $net $side $y
-            set vias($net,$side,$y) $cx
-        }
-    }
-    rect metal2 [expr {$x1 - 0.13}] [expr {$y - $h / 2.0}] [expr {$x2 + 0.13}] [expr {$y + $h / 2.0}]
-}
-
-# adjacent rows joined inside the column
-proc local {net lower upper fractions} {
-    global rows
-    lassign $rows($lower,$net) y1 h a1 a2
-    lassign $rows($upper,$net) y2 h b1 b2
-    set x1 [expr {max($a1, $b1)}]
-    set x2 [expr {min($a2, $b2)}]
-    foreach f $fractions {
-        set x [q [expr {$x1 + $f * ($x2 - $x1)}]]
-        wire metal3 0.4 $x $y1 $x $y2
-        via via2 $x $y1
-        via via2 $x $y2
-    }
-}
-local tail mt gm {0.1 0.3 0.7 0.9}
-local src_p gm q {0.05 0.3}
-local src_n gm q {0.7 0.95}
-local tail_t tp tt {0.1 0.3 0.7 0.9}
-
-# resistor ends, each on its own m2 height where lines pass other ends
-foreach pad $pads {
-    lassign $pad inst net x y1 y2
-    set slot 0
-    if {$inst in {XRLP XRLN} && $net ni {vdd}} { set slot 1 }
-    if {$inst eq "XRFP" && $net eq "rf_p"} { set slot 1 }
-    set y [q [expr {$y1 + 0.35 + $slot * 0.8}]]
-    set side [expr {$x < 0 ? "left" : "right"}]
-    if {![info exists column($net,$side)]} {
-        set side [expr {$side eq "left" ? "right" : "left"}]
-    }
-    set cx $column($net,$side)
-    wire metal2 0.4 $x $y $cx $y
-    foreach dx {-0.3 0.3} { via via1 [expr {$x + $dx}] $y }
-    colpoint $net $side $y
-    set vias($net,$side,$y) $cx
-}
-
-# Side devices
-
-proc rowwidth {segments} {
-    set total 0.0
-    foreach seg $segments {
-        lassign [fingers [lindex $seg 1]] type w l nf
-        set dev [device $type [list w $w l $l nf $nf viagb 100]]
-        lassign [dict get [lindex $dev 1] fixed] fx1 fy1 fx2 fy2
-        set total [expr {$total + $fx2 - $fx1}]
-    }
-    return $total
-}
-
-# side row tracks: m2 to the row's inner end, up to m4, across to the column
-proc siderow {name side} {
-    global rows column
-    lassign $rows($name) rx1 ry1 rx2 ry2
-    set inner [expr {$side eq "left" ? $rx2 + 0.6 : $rx1 - 0.6}]
-    foreach key [array names rows $name,*] {
-        set net [lindex [split $key ,] 1]
-        lassign $rows($key) y h x1 x2
-        rect metal2 [expr {min($x1, $inner) - 0.16}] [expr {$y - $h / 2.0}] \
-            [expr {max($x2, $inner) + 0.16}] [expr {$y + $h / 2.0}]
-        stack 2 4 $inner $y
-        m4column $net $side $inner $y
-    }
 }
 
 # m4 from a point to the net's column on that side
@@ -619,133 +683,196 @@ proc m4column {net side x y} {
     colpoint $net $side $y
 }
 
-foreach side {left right} sign {-1 1} {
-    set p [expr {$side eq "left" ? "p" : "n"}]
-    set flip [expr {$side eq "right"}]
+# Straps between rows, at given x, tracks lengthened to reach them
 
-    # Loop return MIM, bottom plate (gm) towards the channel and level with
-    # the middle of the gm row, so that both gates' tracks are equally far
-    set plate [mimplate core_cf $flip]
-    set mx [expr {$sign * ($outer + 1.0) - ($side eq "left" ? [lindex $plate 2] : [lindex $plate 0])}]
-    set my $centre(gm)
-    lassign [mim XCF[string toupper $p] core_cf $mx $my $flip] top bottom plate
-    set stripx [expr {([lindex $bottom 0] + [lindex $bottom 2]) / 2.0}]
-    set stripy [expr {([lindex $bottom 1] + [lindex $bottom 3]) / 2.0}]
-    m4column gm_$p $side $stripx $stripy
-
-    # gate bias resistor under the MIM, vgm_local end on top
-    set rb [list [list XRB[string toupper $p] core_rb gm_$p vgm_local]]
-    lassign [dict get [lindex [resistor core_rb] 1] fixed] fx1 fy1 fx2 fy2
-    set rby [expr {[lindex $plate 1] - $gap - ($fy2 - $fy1) - 0.7}]
-    foreach pad [resrow rb$p [expr {$sign * ($outer + 3.0)}] $rby $rb] {
-        lassign $pad inst net x y1 y2
-        set y [q [expr {($y1 + $y2) / 2.0}]]
-        stack 1 4 $x $y
-        m4column $net $side $x $y
-    }
-
-    # fb pin on the top plate, out pin beside it
-    set edge [expr {$side eq "left" ? [lindex $plate 0] - 1.0 : [lindex $plate 2] + 1.0}]
-    set fby [expr {[lindex $top 3] - 1.0}]
-    set platex [expr {$side eq "left" ? [lindex $top 0] + 0.5 : [lindex $top 2] - 0.5}]
-    rect metal4 $edge [expr {$fby - 0.5}] $platex [expr {$fby + 0.5}]
-    set pin(fb_$p) [list metal4 $edge [expr {$fby - 0.5}] [expr {$edge - $sign * 1.0}] [expr {$fby + 0.5}]]
-    set outy [expr {[lindex $plate 3] + 1.2}]
-    set cx $column(out_$p,$side)
-    rect metal4 $edge [expr {$outy - 0.5}] $cx [expr {$outy + 0.5}]
-    via via3 $cx $outy
-    colpoint out_$p $side $outy
-    set pin(out_$p) [list metal4 $edge [expr {$outy - 0.5}] [expr {$edge - $sign * 1.0}] [expr {$outy + 0.5}]]
-
-    # follower and its sink
-    set fol [list [list XF[expr {$p eq "p" ? 1 : 2}] fol_m vdd tia_$p out_$p]]
-    set fw [rowwidth $fol]
-    mosrow fol$p [expr {$sign * ($outer + 1.0 + $fw / 2.0)}] [expr {$outy + 1.5}] $fol [list out_$p vdd] tia_$p "" ""
-    siderow fol$p $side
-    if {$p eq "p"} {
-        set sink {{XS1 fol_sink out_p ib_fol vss} {XFREF fol_ref gate ib_fol vss}}
-    } else {
-        set sink {{XS2 fol_sink out_n ib_fol vss}}
-    }
-    set sw [rowwidth $sink]
-    mosrow snk$p [expr {$sign * ($outer + 1.0 + $sw / 2.0)}] [expr {[lindex $rows(fol$p) 3] + $gap}] $sink [list vss out_$p] ib_fol "" vss
-    siderow snk$p $side
-}
-
-# Top band: TIA low-pass MIM, then the vgm filter
-
-set ytop [above tt]
-set plate [mimplate tia_clp 0]
-lassign [mim XCLP tia_clp [expr {-([lindex $plate 0] + [lindex $plate 2]) / 2.0}] [expr {$ytop - [lindex $plate 1]}]] top bottom plate
-set y [expr {([lindex $top 1] + [lindex $top 3]) / 2.0}]
-m4column tia_p left [lindex $top 0] $y
-set y [expr {([lindex $bottom 1] + [lindex $bottom 3]) / 2.0}]
-m4column tia_n right [expr {([lindex $bottom 0] + [lindex $bottom 2]) / 2.0}] $y
-set ytop [expr {[lindex $plate 3] + $gap}]
-
-set plate [mimplate core_cgm 0]
-lassign [mim XCGM core_cgm [expr {-([lindex $plate 0] + [lindex $plate 2]) / 2.0}] [expr {$ytop - [lindex $plate 1]}]] top bottom plate
-set y [expr {([lindex $bottom 1] + [lindex $bottom 3]) / 2.0}]
-m4column vss right [expr {([lindex $bottom 0] + [lindex $bottom 2]) / 2.0}] $y
-set vgmy [expr {[lindex $plate 3] + 1.0}]
-set x [expr {([lindex $top 0] + [lindex $top 2]) / 2.0}]
-wire metal4 1.0 $x [expr {[lindex $top 3] - 1.0}] $x $vgmy
-rect metal4 $column(vgm_local,left) [expr {$vgmy - 0.5}] $column(vgm_local,right) [expr {$vgmy + 0.5}]
-foreach side {left right} {
-    via via3 $column(vgm_local,$side) $vgmy
-    colpoint vgm_local $side $vgmy
-}
-
-# vgm filter resistor left of the filter MIM, vgm end at the bottom
-set pads [resrow rgm [expr {[lindex $plate 0] - 3.0}] [lindex $plate 1] {{XRGM core_rgm vgm vgm_local}}]
-foreach pad $pads {
-    lassign $pad inst net x y1 y2
-    set y [q [expr {($y1 + $y2) / 2.0}]]
-    stack 1 4 $x $y
-    if {$net eq "vgm_local"} {
-        wire metal4 0.6 $x $y $x $vgmy
-    } else {
-        rect metal4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
-        set pin(vgm) [list metal4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]]
+proc strap {net lower upper xs} {
+    global rows
+    foreach x $xs {
+        set x [q $x]
+        reach $lower $net $x
+        reach $upper $net $x
+        set y1 [lindex $rows($lower,$net) 0]
+        set y2 [lindex $rows($upper,$net) 0]
+        wire metal3 0.4 $x $y1 $x $y2
+        via via2 $x $y1
+        via via2 $x $y2
     }
 }
+
+# the same at fractions of the span the two tracks share
+proc local {net lower upper fractions} {
+    global rows
+    lassign $rows($lower,$net) y1 h a1 a2
+    lassign $rows($upper,$net) y2 h b1 b2
+    set x1 [expr {max($a1, $b1)}]
+    set x2 [expr {min($a2, $b2)}]
+    set xs {}
+    foreach f $fractions { lappend xs [expr {$x1 + $f * ($x2 - $x1)}] }
+    strap $net $lower $upper $xs
+}
+
+# Straps get fixed places, mirrored about the axis, so that those of
+# different nets that run side by side keep apart.
+strap tail mt gm {-6.5 -2.5 2.5 6.5}
+strap src_p gm q {-7 7}
+strap src_n gm q {-3 3}
+strap mix_p q mp1 {-5 5}
+strap mix_n q mp1 {-1 1}
+strap mix_p mp1 mp2 {-5 5}
+strap mix_n mp1 mp2 {-1 1}
+strap mix_p mp2 tp {-7 7}
+strap mix_n mp2 tp {-3 3}
+# tia_p in line with its drop from the low-pass MIM, clear of the plate
+set xtia [q [expr {[lindex $clpplate 0] - 1.6}]]
+strap tia_p tp tpp1 [list $xtia [expr {-$xtia}]]
+strap tia_n tp tpp1 {-8 8}
+strap tia_p tpp1 tpp2 [list $xtia [expr {-$xtia}]]
+strap tia_n tpp1 tpp2 {-8 8}
+strap vdd tpp1 tpp2 {-2.5 2.5}
+strap ib_tiap tpp1 tpp2 {-1 1}
+strap tail_t tp tt {-9.5 9.5}
+local out_p folp snkp {0.3 0.7}
+local out_n foln snkn {0.3 0.7}
+set inner {tpp1}
+
+# TIA to the followers, through the gaps beside the upper PMOS row
+set x [q [expr {$fx - 0.75}]]
+foreach p {p n} sign {-1 1} {
+    set xj [expr {$sign * $x}]
+    set y1 [lindex $rows(tpp2,tia_$p) 0]
+    set y2 [lindex $rows(fol$p,tia_$p) 0]
+    reach tpp2 tia_$p $xj
+    reach fol$p tia_$p $xj
+    wire metal3 0.4 $xj $y1 $xj $y2
+    via via2 $xj $y1
+    via via2 $xj $y2
+    set pin(tia_$p) [list metal3 [expr {$xj - 0.2}] [expr {$y1 - 0.2}] [expr {$xj + 0.2}] [expr {$y1 + 0.2}]]
+    lassign $rows(fol$p,out_$p) y h x1 x2
+    set end [expr {$sign < 0 ? $x1 : $x2}]
+    set pin(out_$p) [list metal2 [expr {min($end, $end - $sign * 1.0)}] [expr {$y - $h / 2.0}] \
+        [expr {max($end, $end - $sign * 1.0)}] [expr {$y + $h / 2.0}]]
+}
+
+# Low-pass MIM: bottom plate down to tia_n, top plate out to the left and
+# down to tia_p
+set x [q [expr {([lindex $clpstrip 0] + [lindex $clpstrip 2]) / 2.0}]]
+set y [lindex $rows(tpp2,tia_n) 0]
+reach tpp2 tia_n $x
+rect metal3 [expr {$x - 0.2}] [expr {$y - 0.25}] [expr {$x + 0.2}] [expr {[lindex $clpplate 1] + 0.5}]
+via via2 $x $y
+set x $xtia
+set y [q [expr {([lindex $clptop 1] + [lindex $clptop 3]) / 2.0}]]
+set ytia [lindex $rows(tpp2,tia_p) 0]
+rect metal4 [expr {$x - 0.25}] [expr {$y - 0.5}] [expr {[lindex $clptop 0] + 0.5}] [expr {$y + 0.5}]
+via via3 $x $y
+wire metal3 0.4 $x $y $x $ytia
+via via2 $x $ytia
+reach tpp2 tia_p $x
+
+# LO lines from the quad's gate tracks straight down past the gm row and
+# the tail to the bottom edge
+set lobottom [expr {[lindex $cgmplate 1] - 4.0}]
+foreach p {p n} sign {-1 1} {
+    set x [expr {$sign * $lox}]
+    set y [lindex $rows(q,lo_$p) 0]
+    reach q lo_$p $x
+    wire metal3 0.4 $x $lobottom $x $y
+    via via2 $x $y
+    set pin(lo_$p) [list metal3 [expr {$x - 0.2}] $lobottom [expr {$x + 0.2}] [expr {$lobottom + 1.0}]]
+}
+
+# Resistor ends. Each contact row gets two cuts to an m2 pad. Ends on a row
+# track are on its height already (gate bias) or reach it through m3 beside
+# the row (feedback, loads); vdd ends run out to the channel.
+proc padvias {x y} {
+    foreach dx {-0.3 0.3} { via via1 [expr {$x + $dx}] $y }
+    rect metal2 [expr {$x - 0.46}] [expr {$y - 0.2}] [expr {$x + 0.46}] [expr {$y + 0.2}]
+}
+proc padtrack {x y name net {xj ""}} {
+    global rows
+    if {$xj eq ""} { set xj $x }
+    set ty [lindex $rows($name,$net) 0]
+    if {$xj != $x} { wire metal2 0.4 $x $y $xj $y }
+    via via2 $xj $y
+    wire metal3 0.4 $xj $y $xj $ty
+    via via2 $xj $ty
+    reach $name $net $xj
+}
+foreach pad [concat $rpads $rbpads] {
+    lassign $pad inst net x y1 y2 y
+    set s [expr {$x < 0 ? "left" : "right"}]
+    set sign [expr {$x < 0 ? -1 : 1}]
+    padvias $x $y
+    switch -glob $inst,$net {
+        XRF?,mix_* { padtrack $x $y mp2 $net }
+        XRL?,tia_* { padtrack $x $y tp $net [q [expr {$sign * ($rx - 0.5)}]] }
+        XRF?,rf_* {
+            set pin($net) [list metal2 [expr {$x - 0.46}] [expr {$y - 0.2}] [expr {$x + 0.46}] [expr {$y + 0.2}]]
+        }
+        *,vdd {
+            wire metal2 0.4 $x $y $column(vdd,$s) $y
+            colpoint vdd $s $y
+            set vias(vdd,$s,$y) $column(vdd,$s)
+        }
+        XRB?,gm_* { reach gm $net $x }
+        XRB?,vgm_local {
+            via via2 $x $y
+            wire metal3 0.4 $x $y $x $ybus
+            via via3 $x $ybus
+        }
+        default { error "no route for $inst end $net" }
+    }
+}
+
+# Row tracks, out to the channels where the net has one. Rows in the middle
+# reach both sides, side rows their own.
+foreach key [array names rows *,*] {
+    lassign [split $key ,] name net
+    lassign $rows($key) y h x1 x2
+    if {$name ni $inner} {
+        foreach s {left right} {
+            if {[info exists side($name)] && $side($name) ne $s} continue
+            if {[info exists column($net,$s)]} {
+                set cx $column($net,$s)
+                set x1 [expr {min($x1, $cx)}]
+                set x2 [expr {max($x2, $cx)}]
+                colpoint $net $s $y
+                set vias($net,$s,$y) $cx
+            }
+        }
+    }
+    rect metal2 [expr {$x1 - 0.13}] [expr {$y - $h / 2.0}] [expr {$x2 + 0.13}] [expr {$y + $h / 2.0}]
+}
+
+# vgm filter MIM's bottom plate to vss
+set y [q [expr {([lindex $cgmstrip 1] + [lindex $cgmstrip 3]) / 2.0}]]
+m4column vss right [expr {([lindex $cgmstrip 0] + [lindex $cgmstrip 2]) / 2.0}] $y
 
 # follower bias joined under the core
-set y -1.5
+set y [expr {$lobottom + 2.0}]
 rect metal4 $column(ib_fol,left) [expr {$y - 0.3}] $column(ib_fol,right) [expr {$y + 0.3}]
-foreach side {left right} {
-    via via3 $column(ib_fol,$side) $y
-    colpoint ib_fol $side $y
+foreach s {left right} {
+    via via3 $column(ib_fol,$s) $y
+    colpoint ib_fol $s $y
 }
 
-# Channel columns, from the lowest to the highest point of each net
-set bottom 1e9
-foreach key [array names colpts] {
-    foreach y $colpts($key) { set bottom [expr {min($bottom, $y)}] }
-}
-# Bias, supply and LO pins are brought to the bottom edge. The TIA and
-# feedback pins stay at the lower end of their columns, so as not to load
-# those nodes with more wire.
-set edgenets {lo_p lo_n ib_mix ib_mixp ib_tia ib_tiap ib_fol vdd vss}
-set endnets {tia_p tia_n rf_p rf_n}
+# Channel columns, from the lowest to the highest point of each net, the
+# pins at the bottom edge
 foreach key [lsort [array names colpts]] {
-    lassign [split $key ,] net side
+    lassign [split $key ,] net s
     set ys [lsort -real $colpts($key)]
     set y1 [lindex $ys 0]
     set y2 [lindex $ys end]
-    set x $column($net,$side)
+    set x $column($net,$s)
     set h [expr {$colwidth($net) / 2.0}]
-    if {$net in $edgenets && ![info exists pin($net)]} {
-        set y1 [expr {$bottom - 4.0}]
+    if {![info exists pin($net)]} {
+        set y1 $lobottom
         set pin($net) [list metal3 [expr {$x - $h}] $y1 [expr {$x + $h}] [expr {$y1 + 1.0}]]
-    }
-    if {$net in $endnets && ![info exists pin($net)]} {
-        set pin($net) [list metal3 [expr {$x - $h}] [expr {$y1 - 0.3}] [expr {$x + $h}] [expr {$y1 + 0.7}]]
     }
     rect metal3 [expr {$x - $h}] [expr {$y1 - 0.3}] [expr {$x + $h}] [expr {$y2 + 0.3}]
 }
 foreach key [array names vias] {
-    lassign [split $key ,] net side y
+    lassign [split $key ,] net s y
     via via2 $vias($key) $y
 }
 
@@ -754,7 +881,7 @@ set ports {vdd vss lo_p lo_n vgm ib_mix ib_mixp ib_tia ib_tiap ib_fol fb_p fb_n 
 set index 1
 foreach net $ports {
     lassign $pin($net) layer x1 y1 x2 y2
-    box values [um [expr {min($x1,$x2)}]] [um $y1] [um [expr {max($x1,$x2)}]] [um $y2]
+    box values [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
     label $net c $layer
     port make $index
     incr index
