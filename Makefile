@@ -14,20 +14,28 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 all: build
 
-build: build/cosim/rivdiv_test_cosim.so build/layout/core.gds
+build: build/cosim/rivdiv_test_cosim.so build/layout/core.gds build/layout/core_extracted.spice
 
 build/cosim/rivdiv_test_cosim.so: rtl/rivdiv_test.sv rtl/rivdiv_test_cosim.sv tools/build_cosim.sh
 	sh tools/build_cosim.sh
 
 # Core layout: Magic draws build/layout/core.gds from layout/core.tcl, and
-# layout/render.py (KLayout) renders it to doc/layout_core.png
-layout: build/layout/core.gds
+# layout/render.py (KLayout) renders it to doc/layout_core.png. Magic then
+# extracts it flat, and tools/merge_fingers.py merges the fingers into the
+# netlist that sign-off simulates.
+layout: build/layout/core.gds build/layout/core_extracted.spice
 
 build/layout/core.gds: layout/core.tcl layout/render.py
 	rm -f $@
 	$(MAGIC) layout/core.tcl </dev/null
 	test -s $@
 	$(KLAYOUT_PYTHON) layout/render.py $@ doc/layout_core.png --cell core --width 900
+
+build/layout/core_extracted.spice: build/layout/core.gds layout/extract.tcl tools/merge_fingers.py circuits/core.spice
+	rm -f $@ build/layout/extract/core_flat.spice
+	$(MAGIC) layout/extract.tcl </dev/null
+	test -s build/layout/extract/core_flat.spice
+	$(PYTHON) tools/merge_fingers.py build/layout/extract/core_flat.spice --cell core --schematic circuits/core.spice -o $@
 
 deps:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet -r requirements.txt

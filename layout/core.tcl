@@ -887,6 +887,19 @@ foreach net $ports {
     incr index
 }
 
+# Inner nets named as the schematic's flattened netlist names them, so
+# that the extracted netlist reads alike
+foreach {net row track} {
+    mix_p mp1 mix_p  mix_n mp1 mix_n  gm_p gm gm_p  gm_n gm gm_n
+    xmix_src_p gm src_p  xmix_src_n gm src_n  xmix_tail mt tail  xtia_tail tt tail_t
+} {
+    lassign $rows($row,$track) y h x1 x2
+    box values [um $x1] [um [expr {$y - $h / 2.0}]] [um [expr {$x1 + 0.3}]] [um [expr {$y + $h / 2.0}]]
+    label $net c metal2
+}
+box values [um [expr {-$rbx}]] [um [expr {$ybus - 0.3}]] [um [expr {-$rbx + 0.6}]] [um [expr {$ybus + 0.3}]]
+label vgm_local c metal4
+
 select top cell
 gds write [file join $out core.gds]
 puts "core: [box values]"
