@@ -348,7 +348,8 @@ proc mosrow {name xc ybottom segments tracks gtop gbot ringnet {ends 0} {align c
             set y [dict get $ty $net]
         }
         set xs [lsort -real $xs]
-        set h [expr {$net eq $gtop || $net eq $gbot ? 0.32 : $height}]
+        # supply tracks wide, signal tracks as narrow as their cuts
+        set h [expr {$net in {vdd vss} ? $height : 0.32}]
         set rows($name,$net) [list $y $h [lindex $xs 0] [lindex $xs end]]
     }
     set rows($name) [list $xmin [expr {$ringbottom - 0.35}] $xmax [expr {$ringtop + 0.35}]]
