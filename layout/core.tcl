@@ -163,6 +163,9 @@ proc rowstart {x total align} {
 # kit's short devices alternate top and bottom contacts, so every segment
 # gets an m1 strap on both ends joined by a jumper inside its ring, and the
 # gate reaches the row's top (gtop) or bottom (gbot) m2 track from there.
+# A row beside another is placed from its end nearer the axis (align left
+# or right at xc) and can take the other's centre line (ycentre), so that
+# tracks of equal count and width line up.
 proc mosrow {name xc ybottom segments tracks gtop gbot ringnet {ends 0} {align centre} {ycentre ""}} {
     global sizes rows
     set cells {}
@@ -228,7 +231,9 @@ proc mosrow {name xc ybottom segments tracks gtop gbot ringnet {ends 0} {align c
     }
     set n [llength $tracks]
     set height 0.5
-    set span [expr {min($wmin - 0.4 - $height, ($n - 1) * 1.2)}]
+    # 1.7 um apart where the strips allow, to keep the coupling between
+    # neighbouring signal tracks down
+    set span [expr {min($wmin - 0.4 - $height, ($n - 1) * 1.7)}]
     set ty [dict create]
     set k 0
     foreach net $tracks {
