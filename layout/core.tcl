@@ -1,19 +1,23 @@
 # Magic layout of the rivdiv core (circuits/core.spice)
 
 # Device sizes, as in circuits/. Transistors: total w, l and fingers, and
-# the number of generator instances (split) that share the fingers.
+# the number of generator instances (split) that share the fingers. Current
+# sources on the signal nets have their contacts and strips cut to cov
+# percent of the finger width, which takes about a third off the coupling of
+# their strips to the gates and to each other. The strips still reach every
+# row track.
 set sizes {
     mix_gm     {nfet_01v8_lvt  w 60    l 0.15 nf 12 split 2}
     mix_quad   {nfet_01v8_lvt  w 36    l 0.18 nf 6  split 2}
     mix_tail   {nfet_01v8      w 240   l 0.5  nf 48 split 2}
     mix_ref    {nfet_01v8      w 4     l 0.5  nf 1  split 1}
-    mix_src    {pfet_01v8_lvt  w 252   l 1    nf 40 split 4}
+    mix_src    {pfet_01v8_lvt  w 252   l 1    nf 40 split 4 cov 70}
     mix_bleed  {pfet_01v8_lvt  w 126   l 1    nf 20 split 2}
     mix_sref   {pfet_01v8_lvt  w 12.6  l 1    nf 1  split 1}
     tia_pair   {nfet_01v8_lvt  w 60    l 0.15 nf 12 split 2}
     tia_tail   {nfet_01v8      w 240   l 0.5  nf 48 split 2}
     tia_ref    {nfet_01v8      w 4     l 0.5  nf 1  split 1}
-    tia_src    {pfet_01v8_lvt  w 120   l 0.35 nf 24 split 4}
+    tia_src    {pfet_01v8_lvt  w 120   l 0.35 nf 24 split 4 cov 80}
     tia_sref   {pfet_01v8_lvt  w 4     l 0.35 nf 1  split 1}
     fol_m      {nfet_01v8_lvt  w 80    l 0.15 nf 16 split 1}
     fol_sink   {nfet_01v8      w 120   l 0.5  nf 24 split 1}
@@ -182,6 +186,11 @@ proc mosrow {name xc ybottom segments tracks gtop gbot ringnet {ends 0} {align c
         set params [list w $w l $l nf $fingers]
         if {$dnet eq "-"} { lappend params viagb 100 }
         if {$ringnet ne ""} { lappend params viagb 100 }
+        set size [lrange [dict get $sizes $key] 1 end]
+        if {[dict exists $size cov]} {
+            set cov [dict get $size cov]
+            lappend params diffcov $cov viasrc $cov viadrn $cov full_metal 0
+        }
         set dev [device $type $params]
         set shapes [lindex $dev 1]
         lassign [dict get $shapes fixed] fx1 fy1 fx2 fy2
