@@ -593,7 +593,7 @@ mosrow snkn $fx [above foln] {{XS2 fol_sink out_n ib_fol vss}} {vss out_n} ib_fo
 set side(blp) left; set side(mref) left; set side(folp) left; set side(snkp) left
 set side(bln) right; set side(foln) right; set side(snkn) right
 
-# TIA low-pass MIM on the PMOS rows, then the TIA tail
+# TIA low-pass MIM above the PMOS rows, then the TIA tail
 set ytop [above tpp2]
 set plate [mimplate tia_clp 0]
 lassign [mim XCLP tia_clp [expr {-([lindex $plate 0] + [lindex $plate 2]) / 2.0}] [expr {$ytop - [lindex $plate 1]}]] clptop clpstrip clpplate
