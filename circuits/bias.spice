@@ -52,13 +52,13 @@ Xbuf_pc ib_buf pcasc buf_mid vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=9 ad=5.
 Xmix_p mix_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 9 units, 50 uA
 Xmix_pc ib_mix pcasc mix_mid vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 9 units
 
-* Trimmed source outputs, 6 + code units for the TIA, 4 + code for the followers
-Xtia_base tia_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 6 units
+* Trimmed source outputs, 8 + code units for the TIA, 6 + code for the followers
+Xtia_base tia_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 8 units, so the extracted core keeps its gain at ss 85 C with code 0
 Xtia_bit0 tia_mid pgate_trim0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit
 Xtia_bit1 tia_mid pgate_trim1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 units
 Xtia_bit2 tia_mid pgate_trim2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 units
-Xtia_pc ib_tia pcasc tia_mid vdd sky130_fd_pr__pfet_01v8_lvt w=52 l=1 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06 $ 13 units, the largest code
-Xfol_base fol_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 units, so the fast corners can trim the loop's bandwidth down
+Xtia_pc ib_tia pcasc tia_mid vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=15 ad=9.28 as=9.28 pd=68.6 ps=68.6 $ 15 units, the largest code
+Xfol_base fol_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 6 units
 Xfol_bit0 fol_mid pgate_trim0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit
 Xfol_bit1 fol_mid pgate_trim1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 units
 Xfol_bit2 fol_mid pgate_trim2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 units
@@ -93,11 +93,11 @@ Xngate_trim2_off ngate_trim2 trim2_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 
 * Sink outputs
 Xmixp_n mixp_mid ngate vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9 $ 9 units, 50 uA
 Xmixp_nc ib_mixp ncasc mixp_mid vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 9 units
-Xtiap_base tiap_mid ngate vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=3 ad=0.87 as=1.16 pd=6.87 ps=9.16 $ 3 units, the TIA load share fed from the top at code 0
+Xtiap_base tiap_mid ngate vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.45 as=1.74 pd=11.45 ps=13.74 $ 5 units, the TIA load share fed from the top at code 0
 Xtiap_bit0 tiap_mid ngate_trim0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 unit
 Xtiap_bit1 tiap_mid ngate_trim1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2 units
 Xtiap_bit2 tiap_mid ngate_trim2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 units
-Xtiap_nc ib_tiap ncasc tiap_mid vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.38 pd=42.9 ps=47.2 $ 10 units, the largest code
+Xtiap_nc ib_tiap ncasc tiap_mid vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=12 ad=6.96 as=7.54 pd=51.5 ps=56.6 $ 12 units, the largest code
 
 * Gm-gate replica
 Xvgm_p vgm_feed pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 9 units, 50 uA

@@ -1,7 +1,7 @@
 * tia: shunt-feedback transimpedance stage on the mixer output
 .subckt tia vdd vss in_p in_n ib_tia ib_tiap out_p out_n rf_p rf_n
 
-* pair, 1.5 mA a side at code 3
+* pair, 1.5 mA a side at code 1
 XM1 out_n in_p tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=72.5 ps=72.5
 XM2 out_p in_n tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=72.5 ps=72.5
 
@@ -29,5 +29,5 @@ XMP2 out_n ib_tiap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.
 * Loop low-pass, 98 fF across the outputs. It cuts the divider loop's gain
 * at fin and 3 fout against fout. More starves ss_hot at 5.06 GHz unless
 * trimmed up. Less lets ff_cold lose the divided mode at 200 mV.
-XCLP out_p out_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCLP out_p out_n sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 .ends tia

@@ -11,9 +11,9 @@ set sizes {
     mix_quad   {nfet_01v8_lvt  w 36    l 0.18 nf 6  split 2}
     mix_tail   {nfet_01v8      w 240   l 0.5  nf 48 split 2}
     mix_ref    {nfet_01v8      w 4     l 0.5  nf 1  split 1}
-    mix_src    {pfet_01v8_lvt  w 252   l 1    nf 40 split 4 cov 70}
-    mix_bleed  {pfet_01v8_lvt  w 126   l 1    nf 20 split 2}
-    mix_sref   {pfet_01v8_lvt  w 12.6  l 1    nf 1  split 1}
+    mix_src    {pfet_01v8_lvt  w 126   l 0.5  nf 20 split 4 cov 70}
+    mix_bleed  {pfet_01v8_lvt  w 63    l 0.5  nf 10 split 2}
+    mix_sref   {pfet_01v8_lvt  w 6.3   l 0.5  nf 1  split 1}
     tia_pair   {nfet_01v8_lvt  w 60    l 0.15 nf 12 split 2}
     tia_tail   {nfet_01v8      w 240   l 0.5  nf 48 split 2}
     tia_ref    {nfet_01v8      w 4     l 0.5  nf 1  split 1}
@@ -24,7 +24,7 @@ set sizes {
     fol_ref    {nfet_01v8      w 4     l 0.5  nf 1  split 1}
     tia_rl     {res_high_po    w 1.41  l 2.92}
     tia_rf     {res_high_po    w 1.41  l 5.2}
-    tia_clp    {cap_mim_m3_1   w 7     l 7}
+    tia_clp    {cap_mim_m3_1   w 6     l 6}
     core_cf    {cap_mim_m3_1   w 12    l 12}
     core_rb    {res_high_po    w 1.41  l 0.86}
     core_rgm   {res_high_po    w 0.35  l 10}
