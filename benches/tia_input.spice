@@ -36,9 +36,9 @@ XRQ3 rmix_n lo_p rsrc_n 0 sky130_fd_pr__nfet_01v8_lvt w=36 l=0.18 nf=6 ad=5.22 a
 XRQ4 rmix_p lo_n rsrc_n 0 sky130_fd_pr__nfet_01v8_lvt w=36 l=0.18 nf=6 ad=5.22 as=5.22 pd=43.4 ps=43.4
 XRMREF rib_mix rib_mix 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRMT rtail rib_mix 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=48 ad=34.8 as=34.8 pd=290 ps=290
-XRMPREF rib_mixp rib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.6 l=1 ad=3.65 as=3.65 pd=25.8 ps=25.8
-XRMB1 rsrc_p rib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=1 nf=20 ad=18.3 as=18.3 pd=138 ps=138
-XRMB2 rsrc_n rib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=1 nf=20 ad=18.3 as=18.3 pd=138 ps=138
+XRMPREF rib_mixp rib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.5 ad=1.83 as=1.83 pd=13.2 ps=13.2
+XRMB1 rsrc_p rib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=63 l=0.5 nf=10 ad=9.1 as=9.1 pd=70 ps=70
+XRMB2 rsrc_n rib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=63 l=0.5 nf=10 ad=9.1 as=9.1 pd=70 ps=70
 XRLP vdd rmix_p 0 sky130_fd_pr__res_high_po w=2.85 l=3.05
 XRLN vdd rmix_n 0 sky130_fd_pr__res_high_po w=2.85 l=3.05
 XFOLR vdd 0 rmix_p rmix_n rib_fol rout_p rout_n follower
