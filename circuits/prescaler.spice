@@ -6,16 +6,24 @@ Xmdiode ib_pre ib_pre vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 
 Cwbias ib_pre vss 20f
 
 * input bias levels
-* The two levels differ by the bias unit times Xroffset on purpose, so that
-* with no LO the first flip-flop holds its state instead of free-running.
+* The offset is the Vgs of one replica against six at the same current. It
+* grows with the overdrive of the first clock pair, which sets how much offset
+* stops the first stage, where an IR drop in poly fell at the fast hot corner.
 Xmsink pbias ib_pre vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one unit, 50 uA
 Xmpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt keeps the drop below 0.8 V
-Xmpsource bias_hi pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to Xmpdiode
-Xroffset bias_hi bias_lo vss sky130_fd_pr__res_high_po w=1.41 l=9  $ 2.35 kohm, 110 mV at tt, mid-way between stopping and dividing
-Xrheadroom bias_lo bias_rep vss sky130_fd_pr__res_high_po w=0.35 l=5  $ 5.9 kohm, puts the buffer tail near 0.3 V
-Xmreplica bias_rep bias_rep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ near the buffer pair's density, so the tail headroom tracks Vgs
+Xmpsource_hi bias_hi pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to Xmpdiode
+Xmpsource_lo bias_lo pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to Xmpdiode
+Xmreplica_hi bias_hi bias_hi bias_rep vss sky130_fd_pr__nfet_01v8 w=6 l=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ near the first clock pair's current density
+Xmreplica_lo1 bias_lo bias_lo bias_rep vss sky130_fd_pr__nfet_01v8 w=6 l=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ six copies of Xmreplica_hi
+Xmreplica_lo2 bias_lo bias_lo bias_rep vss sky130_fd_pr__nfet_01v8 w=6 l=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xmreplica_lo3 bias_lo bias_lo bias_rep vss sky130_fd_pr__nfet_01v8 w=6 l=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xmreplica_lo4 bias_lo bias_lo bias_rep vss sky130_fd_pr__nfet_01v8 w=6 l=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xmreplica_lo5 bias_lo bias_lo bias_rep vss sky130_fd_pr__nfet_01v8 w=6 l=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xmreplica_lo6 bias_lo bias_lo bias_rep vss sky130_fd_pr__nfet_01v8 w=6 l=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xrheadroom bias_rep vss vss sky130_fd_pr__res_high_po w=0.35 l=2.9  $ shared by both replicas, puts the buffer tail near 0.3 V
 Cwbias_hi bias_hi vss 2f
 Cwbias_lo bias_lo vss 2f
+Cwbias_rep bias_rep vss 2f
 
 * input coupling
 Xcinp in_p g_p sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5  $ 64 fF, passes 80% of the LO to the buffer gates
