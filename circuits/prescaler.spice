@@ -13,14 +13,14 @@ Xmsink pbias ib_pre vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd
 Xmpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt keeps the drop below 0.8 V
 Xmpsource_hi bias_hi pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to Xmpdiode
 Xmpsource_lo bias_lo pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to Xmpdiode
-Xmreplica_hi bias_hi bias_hi bias_rep vss sky130_fd_pr__nfet_01v8 w=6 l=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ near the first clock pair's current density
+Xmreplica_hi bias_hi bias_hi bias_rep vss sky130_fd_pr__nfet_01v8 w=6 l=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ long, so its mismatch adds little to the offset
 Xmreplica_lo1 bias_lo bias_lo bias_rep vss sky130_fd_pr__nfet_01v8 w=6 l=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ six copies of Xmreplica_hi
 Xmreplica_lo2 bias_lo bias_lo bias_rep vss sky130_fd_pr__nfet_01v8 w=6 l=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xmreplica_lo3 bias_lo bias_lo bias_rep vss sky130_fd_pr__nfet_01v8 w=6 l=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xmreplica_lo4 bias_lo bias_lo bias_rep vss sky130_fd_pr__nfet_01v8 w=6 l=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xmreplica_lo5 bias_lo bias_lo bias_rep vss sky130_fd_pr__nfet_01v8 w=6 l=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xmreplica_lo6 bias_lo bias_lo bias_rep vss sky130_fd_pr__nfet_01v8 w=6 l=0.45 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xrheadroom bias_rep vss vss sky130_fd_pr__res_high_po w=0.35 l=2.9  $ shared by both replicas, puts the buffer tail near 0.3 V
+Xrheadroom bias_rep vss vss sky130_fd_pr__res_high_po w=0.35 l=2.9  $ 3.9 kohm, shared by both replicas, puts the buffer tail near 0.3 V
 Cwbias_hi bias_hi vss 2f
 Cwbias_lo bias_lo vss 2f
 Cwbias_rep bias_rep vss 2f
