@@ -6,9 +6,9 @@ Xmdiode ib_pre ib_pre vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 
 Cwbias ib_pre vss 20f
 
 * input bias levels
-* The offset is the Vgs of one replica against six at the same current. It
+* The offset is the Vgs of one replica against six at the same current, so it
 * grows with the overdrive of the first clock pair, which sets how much offset
-* stops the first stage, where an IR drop in poly fell at the fast hot corner.
+* stops the first stage. An IR drop in poly fell short at ff, 85 C, low res.
 Xmsink pbias ib_pre vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one unit, 50 uA
 Xmpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt keeps the drop below 0.8 V
 Xmpsource_hi bias_hi pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to Xmpdiode
