@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build deps sim test layout test-python test-logic logic-bench logic-reset signoff trim budget map headroom buffer open_loop tia_input $(BENCHES) clean
+.PHONY: all build deps sim test layout test-python test-logic logic-bench logic-reset signoff trim trim-extracted budget map headroom buffer open_loop tia_input $(BENCHES) clean
 
 all: build
 
@@ -73,6 +73,10 @@ clean:
 # trim search at every corner, writes benches/trim_codes.spice and runs/trim.csv
 trim:
 	$(PYTHON) tools/trim.py --record
+
+# the extracted check alone, at the codes already recorded
+trim-extracted:
+	$(PYTHON) tools/trim.py --record --extracted-only
 
 # loop budget at every corner, writes runs/loop_budget.md (SCHEMATIC=1:
 # runs/loop_budget_schematic.md); for one point, for example

@@ -5,10 +5,12 @@ The plan was reviewed twice before design work, by reviewers who saw only the
 requirements and the plan and worked concrete cases through it. Each finding
 below has the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it now. R1 to R10 come from the first review, S1
-to S4 from the second. D1 to D5 were found during the first cut of the
-design and are kept here in the same form. Figures name their run and are
-from the schematic unless the row says otherwise. No layout has been drawn,
-so nothing here is from an extracted netlist yet.
+to S4 from the second. D1 to D10 were found during the design and are kept
+here in the same form. V1 to V9 come from the review of the changed loop:
+after the first cut missed at ff_cold, the changed loop plan was given, with
+the specification alone, to one reviewer who had no part in it and ran no
+simulation. C1 and C2 were found in the crossing runs. Figures name their run
+and say whether they are from the schematic or the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -100,10 +102,10 @@ so nothing here is from an extracted netlist yet.
      - 98 fF, with ss_hot trimmed up (doc/notes/core-loop-lowpass.rst). The divides row still misses at ff_cold, 4.70 GHz, 200 mV, and is listed.
      - make trim at every corner; divide rows
    * - D3
-     - The TIA's return ratio is only 1.0 to 1.45 at low frequency (1.003 at ff_cold), because the quad's drains load its input in the balanced state. Below 1 the phase-margin measure would have no crossing and fail.
-     - loses margin
-     - None yet beyond raising its load resistors to 1 kohm. The loop is stable and crosses unity below 1 GHz; at fout the stage works mostly as a loaded gain stage.
-     - tia_stability row (tia_loop bench) at every corner
+     - The TIA's return ratio was only 1.0 to 1.45 at balance (1.003 at ff_cold, 0.78 at ff, 85 C, 1.71 V, where the phase-margin measure found no crossing), because the quad's two devices on each TIA input present their channel resistance in parallel at balance and loaded the input to about 0.5 kohm.
+     - loses margin; no figure at one crossing
+     - The fix is in the quad's bias. A third of the gm pair's current is bled in at the quad sources, so the quad carries 1 mA a side and is 0.18 um long, and the feedback resistors are 1.48 kohm. The return ratio at balance is now 2.0 (ff_cold) to 2.7 (ss_cold) on the extracted core, crossing unity at 0.96 to 1.34 GHz with 85 to 100 degrees. At fout the TIA gives 2.1 to 2.4 times the transimpedance of a plain poly load with the same 0.48 V drop at the quad's 1 mA, and it falls 3 to 6.4 times from fout to 3 fout against 1.3 to 1.8 times for the plain load.
+     - tia_stability row at every corner (extracted); tia_input bench at every corner (runs/tia_input.txt, schematic); crossing_tia_stability (runs/crossings.md) and signoff/crossings.toml at ff, 85 C, 1.71 V
    * - D4
      - Test mode counted nothing: first because the co-simulated logic missed a reset that was low from time zero, then because the prescaler's bias node settles over about 100 ns at ss_cold.
      - blocks test_count
@@ -114,3 +116,83 @@ so nothing here is from an extracted netlist yet.
      - blocks every divide row
      - abstol of 1 nA for every run (doc/notes/divide-end-timestep.rst).
      - every divide run
+   * - D6
+     - The first cut did not divide at ff_cold, 4.70 GHz, 200 mV (the seed decayed within 2 ns) while 90 mV divided. The round trip through 3 fout, \|g13 g31\| = 3.6 at 109 degrees, worked against the conjugating path, and with the 5 fout paths the margin was 0.97 at 200 mV and 0.78 at 300 mV against 1.22 at 90 mV.
+     - blocks divides and output_swing
+     - The quad bleed (D3) lets the quad switch with a smaller LO, so \|g1\| rises 1.7 times from 90 to 300 mV at ff_cold instead of 2.6 times, and the loop trimmed at 90 mV carries less excess gain at full drive. On the schematic of that step the smallest ff_cold margin became 1.21 (doc/notes/core-3fout-cancellation.rst).
+     - runs/loop_budget_first_cut.md, runs/loop_budget_schematic.md, runs/loop_budget.md (extracted); lock maps before (runs/lock_map_*_first_cut.csv) and after; divides, divides_overdrive and divides_mismatch rows
+   * - D7
+     - With two thirds and with half of the gm pair's current bled, ss_hot at 5.06 GHz and 90 mV did not divide: the output carried a tone near 0.58 GHz and 3 to 11% period error. Once the loop drives the gm pair fully, a side whose current falls below the bleed current cuts its quad off.
+     - blocks division
+     - A third is bled (doc/notes/core-quad-bleed.rst).
+     - lock maps at every corner; divides_overdrive
+   * - D8
+     - The first drawing of the core added 70 to 85 fF to each mixer output, TIA output and quad source, much of it inside the 1 um PMOS rows, and the extracted loop lost the 90 mV trim drive at ss_hot (sensitivity 170 mV extracted against 72 mV on the schematic).
+     - blocks sensitivity
+     - Mixer PMOS sources back to 0.5 um at half the area, 72 fF across the TIA outputs, and trim bases of 8 (TIA) and 6 (followers) units, so the schematic's code 0 holds on the extracted core. Tighter floorplan with the signal nets on short straps.
+     - sensitivity row (extracted); make trim's extracted check (runs/trim.csv)
+   * - D9
+     - Magic extracts every finger as its own device (433 fingers), and the extracted core simulated 4.8 times slower than the schematic, which put CI far over its time.
+     - loses CI time
+     - tools/merge_fingers.py merges parallel fingers into one device with w summed, nf the finger count and the junctions summed per terminal, and keeps every capacitor. Copies with m would share one mismatch draw, so they are not used. signoff checks that this netlist matches the schematic and holds Magic's capacitance.
+     - tests/test_merge_fingers.py; core.toml lvs and pex
+   * - D10
+     - The drawn core's own bench (core_divide) did not divide cleanly at ss_cold on the first extracted floorplan, with a 5-cycle beat, while the whole rivdiv did.
+     - blocks core_divide
+     - Gone with the resized PMOS and the raised trim base (D8).
+     - core_divide row of signoff/core.toml at every corner
+   * - C1
+     - At ff, 85 C, 1.71 V with low passives the prescaler free-ran with no LO (5 pre_clk edges in 60 ns), because its offset, a current times a poly resistor, fell with the resistor corner while the first stage needed more offset hot.
+     - blocks the production test at a crossing
+     - The offset is now the gate-voltage difference of one nfet replica against six in parallel at the same current, which grows with the clock pair's overdrive (doc/notes/prescaler-offset-tracking.rst).
+     - signoff/crossings.toml (prescaler_idle at ff_hot_low, in CI); crossing_prescaler_idle at every crossing; prescaler_idle_mismatch
+   * - C2
+     - The TIA at ff, 85 C, 1.71 V had no unity crossing (return ratio 0.78), so tia_stability had no figure there.
+     - no figure at a crossing
+     - As D3. The return ratio there is 1.56 with 114 degrees.
+     - signoff/crossings.toml (tia_stability at ff_hot_low, in CI)
+   * - V1
+     - The budget given to the review was made before the trim base was raised (D8), and at ff_cold the margin falls about 0.8% for each 1% of loop gain, so the plan's 1.21 at 4.70 GHz, 300 mV could be near 1.1 at the new code 0.
+     - loses margin
+     - The budget was re-run on the extracted core at the recorded codes (runs/loop_budget.md), and the divide rows at 200 mV, 300 mV and in mismatch judge the extracted core at every corner.
+     - runs/loop_budget.md; divides, divides_overdrive, divides_mismatch
+   * - V2
+     - Raising both trim bases by two units for ss_hot's sake also gives ff_cold a third more TIA and half more follower current, with no lower code to fall back to.
+     - loses margin
+     - Kept. The extracted ff_cold loop at code 0 divides 4.70 GHz at 200 and 300 mV, and its margins are in runs/loop_budget.md and the extracted lock map. A guard band in the trim's test (a lower drive or a shorter window) is the alternative if a later corner needs it.
+     - runs/loop_budget.md; runs/lock_map_ff_cold.csv (extracted)
+   * - V3
+     - No growth figure backs a margin: with a loop delay of 80 to 230 ps, growing a 2 to 3 mV seed to 100 mV within the bench's window needs a margin of 1.05 to 1.16, so margins near 1.2 leave 4 to 15%.
+     - loses margin
+     - The divide bench itself judges growth, and the smallest margins are now well above that (runs/loop_budget.md). The model of the next step predicts its edges at the bench's growth rate.
+     - divide rows; runs/loop_budget.md
+   * - V4
+     - With a third bled, a side's current falls to the bleed current at 250 to 375 mV pp at out, below the loop's settled swing, so the bleed's cut-off (D7) could still appear at full swing.
+     - could block division; not shown by the plan
+     - Covered by runs: every lock-map point that divides has under 0.05% period error and drift, which an amplitude-modulated state would not give, and divides_overdrive holds at 300 mV at every corner.
+     - lock maps; divides_overdrive
+   * - V5
+     - The mixer PMOS sources' vds is the TIA load drop, so their 0.13 V margin at ss_hot moves about 5 mV per 1% of resistance, and ss 85 C with low passives could leave almost none.
+     - loses margin
+     - The PMOS went back to 0.5 um at the old density (D8), which lowers their vdsat, and the crossing at ss 85 C with low passives divides.
+     - make headroom at ss_hot; crossing_divides at ss_hot_low (runs/crossings.md)
+   * - V6
+     - The plan named no crossing runs (ff hot at 1.71 V, ff with high passives, ss with low passives).
+     - loses margin
+     - All six crossings are run with each block's shortest bench (runs/crossings.md); the two first-cut misses are kept as rows in signoff/crossings.toml.
+     - runs/crossings.md; signoff/crossings.toml
+   * - V7
+     - A static offset of about 15 to 20 mV at the quad gates unbalances the quad enough that the loop, whose gain without switching is large at ff_cold, could oscillate with no input.
+     - could block quiet_output
+     - Covered: quiet_mismatch draws every device's mismatch in the whole rivdiv, the input buffer included, 16 samples at ff_cold.
+     - quiet_mismatch
+   * - V8
+     - The ss_cold margins of 20 to 34 come from \|1 - g13 g31\| near 0.1 to 0.2 and read as robustness that is not there.
+     - cosmetic
+     - The budget prints \|g1\|, the angle and the two-tone margin beside the margin, so the cause is visible.
+     - runs/loop_budget.md
+   * - V9
+     - Units were unclear in the plan (swing peak-to-peak or peak, drive at the source).
+     - cosmetic
+     - Swings are peak-to-peak differential and drives peak differential at the 50 ohm source, as the README states.
+     - README
