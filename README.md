@@ -56,13 +56,18 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make build` | builds the test logic's d_cosim library with Verilator, from source, into build/ |
-| `make divide` (also `sensitivity`, `quiet`, `tia_loop`, `testmode`, `headroom`) | one bench at one corner, `CORNER=tt` by default |
-| `make trim` | the trim search at every corner; writes benches/trim_codes.spice and runs/trim.csv |
-| `make map` | the lock map at one corner (`CORNER=tt`): the divide bench over 4.4 to 5.4 GHz in 100 MHz steps at 60, 90, 120, 200 and 300 mV, at the recorded trim code; writes runs/lock_map_CORNER.csv and .png. `JOBS=3` caps the ngspice runs at once, `LABEL=first_cut` is added to the names, `FIN=4.7e9,4.8e9` or `VIN=0.2` runs a subset, which stays in build/map/CORNER |
+| `make build` | builds the test logic's d_cosim library with Verilator and the core's layout, its extracted netlist and doc/layout_core.png, from source, into build/ |
+| `make layout` | the core's layout alone: Magic draws build/layout/core.gds from layout/core.tcl, extracts it, and tools/merge_fingers.py merges the fingers into build/layout/core_extracted.spice |
+| `make divide` (also `sensitivity`, `quiet`, `tia_loop`, `testmode`) | one bench at one corner on the extracted core, `CORNER=tt` by default |
+| `make headroom` (also `buffer`, `open_loop`, `tia_input`) | review benches on the schematic at one corner |
+| `make trim` | the trim search on the schematic at every corner, then the extracted core at each recorded code; writes benches/trim_codes.spice and runs/trim.csv. `make trim-extracted` redoes only the extracted check |
+| `make budget` | the loop budget (gains at fout, 3 fout and 5 fout and the division margin) at every corner, 4.70 and 5.06 GHz, 90, 200 and 300 mV, on the extracted core; writes runs/loop_budget.md. `SCHEMATIC=1` runs the schematic into runs/loop_budget_schematic.md, and `CORNER`, `FIN` or `VIN` run one point into build/budget/ |
+| `make map` | the lock map at one corner (`CORNER=tt`): the divide bench over 4.4 to 5.4 GHz in 100 MHz steps at 60, 90, 120, 200 and 300 mV, at the recorded trim code, on the extracted core (`SCHEMATIC=1` for the schematic); writes runs/lock_map_CORNER.csv and .png. `JOBS=3` caps the ngspice runs at once, `LABEL=first_cut` is added to the names, `FIN=4.7e9,4.8e9` or `VIN=0.2` runs a subset, which stays in build/map/CORNER |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 
-`.ci/run` installs what it needs, runs `make test`, builds, runs `signoff run` on every configuration and prints the pending list.
+The crossing corners (slow and fast devices against the other corner of the passives and of the supply) are not in CI. `signoff run benches/crossings.toml` runs each block's shortest bench at all six of them, and runs/crossings.md records the result. The two cases that missed there on the first cut are rows of signoff/crossings.toml, which CI runs.
+
+`.ci/run` installs what it needs, runs `make test`, builds, runs `signoff run` on every configuration in signoff/ (rivdiv.toml, core.toml and crossings.toml) and prints the pending list.
 
 ## Files
 
@@ -71,8 +76,9 @@ Other targets:
 | circuits/ | one SPICE subcircuit a block |
 | benches/ | ngspice testbenches, the shared drive, load and seed, and the recorded trim codes |
 | rtl/ | the test logic, its co-simulation wrapper and its Icarus testbenches |
-| tools/ | the divide measurement, the sensitivity and trim searches, the co-simulation build |
+| layout/ | the core's Magic script, its extraction script and the KLayout render |
+| tools/ | the divide measurement, the sensitivity and trim searches, the loop budget, the lock map, the finger merge of the extracted core, the co-simulation build |
 | tests/ | pytest tests of the measurement, own test inputs (cases/) and planted faults (faults/) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (rivdiv.toml with every row, core.toml for the drawn core, crossings.toml for two crossing cases), the locked limits and the pending list |
 | doc/ | the design review, the datasheet and short notes on design failures |
 | runs/ | recorded sweeps, lock maps, crossing-corner runs and CI times |
