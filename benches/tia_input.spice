@@ -37,10 +37,10 @@ XRQ4 rmix_p lo_n rsrc_n 0 sky130_fd_pr__nfet_01v8_lvt w=36 l=0.18 nf=6 ad=5.22 a
 XRMREF rib_mix rib_mix 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRMT rtail rib_mix 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=48 ad=34.8 as=34.8 pd=290 ps=290
 XRMPREF rib_mixp rib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.5 ad=1.83 as=1.83 pd=13.2 ps=13.2
-XRMB1 rsrc_p rib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=63 l=0.5 nf=10 ad=9.1 as=9.1 pd=70 ps=70
-XRMB2 rsrc_n rib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=63 l=0.5 nf=10 ad=9.1 as=9.1 pd=70 ps=70
-XRLP vdd rmix_p 0 sky130_fd_pr__res_high_po w=2.85 l=3.05
-XRLN vdd rmix_n 0 sky130_fd_pr__res_high_po w=2.85 l=3.05
+XRMB1 rsrc_p rib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=37.8 l=0.5 nf=6 ad=5.5 as=5.5 pd=42 ps=42
+XRMB2 rsrc_n rib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=37.8 l=0.5 nf=6 ad=5.5 as=5.5 pd=42 ps=42
+XRLP vdd rmix_p 0 sky130_fd_pr__res_high_po w=2.85 l=2.4
+XRLN vdd rmix_n 0 sky130_fd_pr__res_high_po w=2.85 l=2.4
 XFOLR vdd 0 rmix_p rmix_n rib_fol rout_p rout_n follower
 XLOADR vdd_load 0 rout_p rout_n lo_load
 RRPRE rib_pre vdd 1k

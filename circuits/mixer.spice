@@ -16,16 +16,17 @@ XMQ4 out_p lo_n src_n vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.18 nf=6 ad=5.22 a
 XMREF ib_mix ib_mix vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT tail ib_mix vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=48 ad=34.8 as=34.8 pd=290 ps=290
 
-* PMOS sources in units of ib_mixp (6.3/0.5 each, for a low vdsat). A third of the gm pair's
-* current is bled in at the quad sources (10 units a side), so the quad
-* carries 1 mA a side: its overdrive is lower and it switches with a smaller
-* LO, and its drains load the TIA input less at balance. More bleed starved
-* the quad at the loop's full swing and broke the lock (core-quad-bleed note).
-* The outputs get the quad's whole DC current (20 units a side), so the TIA
+* PMOS sources in units of ib_mixp (6.3/0.5 each, for a low vdsat). A fifth
+* of the gm pair's current is bled in at the quad sources (6 units a side),
+* so the quad carries 1.2 mA a side: its overdrive is lower and it switches
+* with a smaller LO, and its drains load the TIA input less at balance. A
+* third starved the quad at the loop's full swing on the extracted core at
+* ss 85 C, and two thirds on the schematic (core-quad-bleed note). The
+* outputs get the quad's whole DC current (24 units a side), so the TIA
 * feedback resistors carry only the mismatch of the mirrors.
 XMPREF ib_mixp ib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.5 ad=1.83 as=1.83 pd=13.2 ps=13.2
-XMB1 src_p ib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=63 l=0.5 nf=10 ad=9.1 as=9.1 pd=70 ps=70
-XMB2 src_n ib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=63 l=0.5 nf=10 ad=9.1 as=9.1 pd=70 ps=70
-XMP1 out_p ib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=0.5 nf=20 ad=18.3 as=18.3 pd=139 ps=139
-XMP2 out_n ib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=126 l=0.5 nf=20 ad=18.3 as=18.3 pd=139 ps=139
+XMB1 src_p ib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=37.8 l=0.5 nf=6 ad=5.5 as=5.5 pd=42 ps=42
+XMB2 src_n ib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=37.8 l=0.5 nf=6 ad=5.5 as=5.5 pd=42 ps=42
+XMP1 out_p ib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=151.2 l=0.5 nf=24 ad=21.9 as=21.9 pd=166 ps=166
+XMP2 out_n ib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=151.2 l=0.5 nf=24 ad=21.9 as=21.9 pd=166 ps=166
 .ends mixer

@@ -11,8 +11,8 @@ set sizes {
     mix_quad   {nfet_01v8_lvt  w 36    l 0.18 nf 6  split 2}
     mix_tail   {nfet_01v8      w 240   l 0.5  nf 48 split 2}
     mix_ref    {nfet_01v8      w 4     l 0.5  nf 1  split 1}
-    mix_src    {pfet_01v8_lvt  w 126   l 0.5  nf 20 split 4 cov 70}
-    mix_bleed  {pfet_01v8_lvt  w 63    l 0.5  nf 10 split 2}
+    mix_src    {pfet_01v8_lvt  w 151.2 l 0.5  nf 24 split 4 cov 70}
+    mix_bleed  {pfet_01v8_lvt  w 37.8  l 0.5  nf 6  split 2}
     mix_sref   {pfet_01v8_lvt  w 6.3   l 0.5  nf 1  split 1}
     tia_pair   {nfet_01v8_lvt  w 60    l 0.15 nf 12 split 2}
     tia_tail   {nfet_01v8      w 240   l 0.5  nf 48 split 2}

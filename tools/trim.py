@@ -8,6 +8,7 @@ core at each recorded code and both edges, and writes both to runs/trim.csv.
 """
 
 import argparse
+import concurrent.futures
 import csv
 import os
 import pathlib
@@ -105,14 +106,18 @@ def check_extracted(rows):
 
 
 def record():
-    rows = []
-    for corner in CORNERS:
+    def search_corner(corner):
         done = subprocess.run(
-            ["signoff", "sim", "signoff/rivdiv.toml", "trim", "--corner", corner, "--schematic"],
+            ["signoff", "sim", "signoff/rivdiv.toml", "trim", "--corner", corner, "--schematic",
+             "--out", f"build/trim/schematic/{corner}"],
             cwd=ROOT, capture_output=True, text=True)
         found = re.search(r"trim_code\s*=\s*(\d+)", done.stdout)
-        code = int(found.group(1)) if found else None
-        rows.append((corner, code, done.returncode))
+        return corner, int(found.group(1)) if found else None, done.returncode
+
+    # one search a corner, each a single ngspice run at a time
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+        rows = list(pool.map(search_corner, CORNERS))
+    for corner, code, _ in rows:
         print(f"trim: {corner} code {code if code is not None else 'none'}")
 
     missing = [corner for corner, code, _ in rows if code is None]
