@@ -22,7 +22,7 @@ Once the core was drawn and the trim base raised, the extracted loop at
 ss_hot showed the same state at full drive with a third bled: 4.5 to 5.2 GHz
 at 200 mV and 4.6 to 5.4 GHz at 300 mV settled at 650 to 860 mV with 1 to 7%
 period error, while 90 and 120 mV divided (runs/lock_map_ss_hot_third_bleed.csv,
-extracted). With no bleed at all the 90 mV trim drive at 5.06 GHz was lost
-again. A fifth bled (quad at 1.2 mA a side, bleed 0.3 mA) divides both 4.88 GHz
+extracted). With a sixth bled, 200 mV divided but the 90 mV trim drive at 5.06 GHz
+was lost at code 0. A fifth bled (quad at 1.2 mA a side, bleed 0.3 mA) divides both 4.88 GHz
 at 200 mV and 4.70 GHz at 300 mV there on the extracted core, with 0.01 to
 0.03% period error left, and the lock maps judge the rest.
