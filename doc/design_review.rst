@@ -104,7 +104,7 @@ and say whether they are from the schematic or the extracted core.
    * - D3
      - The TIA's return ratio was only 1.0 to 1.45 at balance (1.003 at ff_cold, 0.78 at ff, 85 C, 1.71 V, where the phase-margin measure found no crossing), because the quad's two devices on each TIA input present their channel resistance in parallel at balance and loaded the input to about 0.5 kohm.
      - loses margin; no figure at one crossing
-     - The fix is in the quad's bias. A third of the gm pair's current is bled in at the quad sources, so the quad carries 1 mA a side and is 0.18 um long, and the feedback resistors are 1.48 kohm. The return ratio at balance is now 2.0 (ff_cold) to 2.7 (ss_cold) on the extracted core, crossing unity at 0.96 to 1.34 GHz with 85 to 100 degrees. At fout the TIA gives 2.1 to 2.4 times the transimpedance of a plain poly load with the same 0.48 V drop at the quad's 1 mA, and it falls 3 to 6.4 times from fout to 3 fout against 1.3 to 1.8 times for the plain load.
+     - The fix is in the quad's bias. A fifth of the gm pair's current is bled in at the quad sources, so the quad carries 1.2 mA a side and is 0.18 um long, and the feedback resistors are 1.48 kohm. The return ratio at balance is now 2.0 (ff_cold) to 2.7 (ss_cold) on the extracted core, crossing unity at 0.96 to 1.34 GHz with 85 to 100 degrees. At fout the TIA gives 2.1 to 2.4 times the transimpedance of a plain poly load with the same 0.48 V drop at the quad's 1 mA, and it falls 3 to 6.4 times from fout to 3 fout against 1.3 to 1.8 times for the plain load.
      - tia_stability row at every corner (extracted); tia_input bench at every corner (runs/tia_input.txt, schematic); crossing_tia_stability (runs/crossings.md) and signoff/crossings.toml at ff, 85 C, 1.71 V
    * - D4
      - Test mode counted nothing: first because the co-simulated logic missed a reset that was low from time zero, then because the prescaler's bias node settles over about 100 ns at ss_cold.
@@ -119,17 +119,17 @@ and say whether they are from the schematic or the extracted core.
    * - D6
      - The first cut did not divide at ff_cold, 4.70 GHz, 200 mV (the seed decayed within 2 ns) while 90 mV divided. The round trip through 3 fout, \|g13 g31\| = 3.6 at 109 degrees, worked against the conjugating path, and with the 5 fout paths the margin was 0.97 at 200 mV and 0.78 at 300 mV against 1.22 at 90 mV.
      - blocks divides and output_swing
-     - The quad bleed (D3) lets the quad switch with a smaller LO, so \|g1\| rises 1.7 times from 90 to 300 mV at ff_cold instead of 2.6 times, and the loop trimmed at 90 mV carries less excess gain at full drive. On the schematic of that step the smallest ff_cold margin became 1.21 (doc/notes/core-3fout-cancellation.rst).
+     - The quad bleed (D3) lets the quad switch with a smaller LO, so with a third bled \|g1\| rose 1.7 times from 90 to 300 mV at ff_cold instead of 2.6 times, and the loop trimmed at 90 mV carried less excess gain at full drive. On the schematic of that step the smallest ff_cold margin became 1.21 (doc/notes/core-3fout-cancellation.rst). The bleed is now a fifth (D7), and D11 covers what is left at ff_cold.
      - runs/loop_budget_first_cut.md, runs/loop_budget_schematic.md, runs/loop_budget.md (extracted); lock maps before (runs/lock_map_*_first_cut.csv) and after; divides, divides_overdrive and divides_mismatch rows
    * - D7
      - With two thirds and with half of the gm pair's current bled, ss_hot at 5.06 GHz and 90 mV did not divide: the output carried a tone near 0.58 GHz and 3 to 11% period error. Once the loop drives the gm pair fully, a side whose current falls below the bleed current cuts its quad off.
      - blocks division
-     - A third is bled (doc/notes/core-quad-bleed.rst).
-     - lock maps at every corner; divides_overdrive
+     - A third was bled, which held on the schematic, but the extracted loop at ss_hot fell into the same state at 200 and 300 mV (runs/lock_map_ss_hot_third_bleed.csv). A fifth is bled now, and divides 4.88 GHz at 200 mV and 4.70 GHz at 300 mV extracted at ss_hot (doc/notes/core-quad-bleed.rst).
+     - lock maps; function, divides and divides_overdrive rows
    * - D8
      - The first drawing of the core added 70 to 85 fF to each mixer output, TIA output and quad source, much of it inside the 1 um PMOS rows, and the extracted loop lost the 90 mV trim drive at ss_hot (sensitivity 170 mV extracted against 72 mV on the schematic).
      - blocks sensitivity
-     - Mixer PMOS sources back to 0.5 um at half the area, 72 fF across the TIA outputs, and trim bases of 8 (TIA) and 6 (followers) units, so the schematic's code 0 holds on the extracted core. Tighter floorplan with the signal nets on short straps.
+     - Mixer PMOS sources back to 0.5 um at the old density, 72 fF across the TIA outputs, and trim bases of 8 (TIA) and 6 (followers) units. Tighter floorplan with the signal nets on short straps. The extracted loop at ss_hot still does not divide at 90 mV at code 0, which the schematic's trim keeps there (runs/trim.csv), so the extracted sensitivity at ss_hot has less room than the schematic's.
      - sensitivity row (extracted); make trim's extracted check (runs/trim.csv)
    * - D9
      - Magic extracts every finger as its own device (433 fingers), and the extracted core simulated 4.8 times slower than the schematic, which put CI far over its time.
@@ -151,7 +151,11 @@ and say whether they are from the schematic or the extracted core.
      - no figure at a crossing
      - As D3. The return ratio there is 1.56 with 114 degrees.
      - signoff/crossings.toml (tia_stability at ff_hot_low, in CI)
-   * - V1
+   * - D11
+     - Without wire loads the schematic is much faster than the drawn core, and at ff_cold with 90 mV it falls into other modes (period errors of 50 to 250%) at most codes: the trim search on the schematic keeps code 7 there, while the extracted core divides 4.70 GHz at 90 mV at code 0. At code 7 the extracted ff_cold loop does not divide 4.70 GHz at 300 mV (the 3 fout cancellation of D6 at the highest bandwidth), although it does at codes 0 and 5.
+     - blocks divides_overdrive at ff_cold
+     - None yet. The trim is specified on the schematic, and the schematic has no wire loads now that the drawing carries them. Listed as pending (trim_schematic_fidelity, rivdiv:spec:divides_overdrive).
+     - runs/trim.csv; divides_overdrive at ff_cold
      - The budget given to the review was made before the trim base was raised (D8), and at ff_cold the margin falls about 0.8% for each 1% of loop gain, so the plan's 1.21 at 4.70 GHz, 300 mV could be near 1.1 at the new code 0.
      - loses margin
      - The budget was re-run on the extracted core at the recorded codes (runs/loop_budget.md), and the divide rows at 200 mV, 300 mV and in mismatch judge the extracted core at every corner.
@@ -168,13 +172,13 @@ and say whether they are from the schematic or the extracted core.
      - divide rows; runs/loop_budget.md
    * - V4
      - With a third bled, a side's current falls to the bleed current at 250 to 375 mV pp at out, below the loop's settled swing, so the bleed's cut-off (D7) could still appear at full swing.
-     - could block division; not shown by the plan
-     - Covered by runs: every lock-map point that divides has under 0.05% period error and drift, which an amplitude-modulated state would not give, and divides_overdrive holds at 300 mV at every corner.
+     - blocks division
+     - Confirmed on the extracted core at ss_hot (D7): a third bled failed at 200 and 300 mV. The bleed is a fifth now, and the extracted lock maps judge it.
      - lock maps; divides_overdrive
    * - V5
      - The mixer PMOS sources' vds is the TIA load drop, so their 0.13 V margin at ss_hot moves about 5 mV per 1% of resistance, and ss 85 C with low passives could leave almost none.
      - loses margin
-     - The PMOS went back to 0.5 um at the old density (D8), which lowers their vdsat, and the crossing at ss 85 C with low passives divides.
+     - The PMOS went back to 0.5 um at the old density (D8). The crossing runs at ss 85 C with low passives judge it.
      - make headroom at ss_hot; crossing_divides at ss_hot_low (runs/crossings.md)
    * - V6
      - The plan named no crossing runs (ff hot at 1.71 V, ff with high passives, ss with low passives).

@@ -23,11 +23,20 @@ down. And the quad needed a large LO to switch, so the gain at 90 mV (where
 the tester trims) was far below the gain at 200 and 300 mV. The loop was
 trimmed for 90 mV and carried two to three times that gain at full drive.
 
-The fix works on both (circuits/mixer.spice, circuits/bias.spice): a third
-of the gm pair's current is bled in at the quad sources, so the quad
-switches with a smaller LO and the gain rises less from 90 to 300 mV, and
-the followers' trim now starts at 4/9 of nominal. The margins after the fix
-are in runs/loop_budget_schematic.md and runs/loop_budget.md.
+The fix works on the first (circuits/mixer.spice): part of the gm pair's
+current is bled in at the quad sources, so the quad switches with a smaller
+LO and the gain rises less from 90 to 300 mV. With a third bled, |g1| at
+ff_cold rose 1.7 times from 90 to 300 mV instead of 2.6 times, and the
+smallest ff_cold margin on the schematic was 1.21 (runs/loop_budget_schematic.md).
+A third starved the quad at full drive on the extracted core, so a fifth is
+bled now (core-quad-bleed.rst). The margins on the extracted core are in
+runs/loop_budget.md.
+
+The second is not solved in the trim. The trim search runs on the schematic,
+which has no wire loads now that the drawing carries them, and at ff_cold it
+keeps the highest code, 7, because lower codes fall into other modes at
+90 mV on the schematic. At code 7 the extracted loop still divides at 200 mV
+but not at 4.70 GHz with 300 mV.
 
 Keeping only fout and 3 fout was not enough to predict the miss: |g33| never
 exceeded 0.09, yet without the 5 fout paths the budget gave 1.06 at 200 mV
