@@ -149,7 +149,7 @@ and say whether they are from the schematic or the extracted core.
    * - C2
      - The TIA at ff, 85 C, 1.71 V had no unity crossing (return ratio 0.78), so tia_stability had no figure there.
      - no figure at a crossing
-     - As D3. The return ratio there is 1.56 with 114 degrees.
+     - As D3. The phase margin there is now 131 degrees on the extracted core (runs/crossings.md).
      - signoff/crossings.toml (tia_stability at ff_hot_low, in CI)
    * - D11
      - Without wire loads the schematic is much faster than the drawn core, and at ff_cold with 90 mV it falls into other modes (period errors of 50 to 250%) at most codes: the trim search on the schematic keeps code 7 there, while the extracted core divides 4.70 GHz at 90 mV at code 0. At code 7 the extracted ff_cold loop does not divide 4.70 GHz at 300 mV (the 3 fout cancellation of D6 at the highest bandwidth), although it does at codes 0 and 5.
