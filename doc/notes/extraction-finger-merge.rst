@@ -3,8 +3,8 @@ Extracted core simulated five times slower
 
 Magic extracts every finger of a generated device as its own transistor, so
 the extracted core had 433 transistors against 34 on the schematic, and one
-divide run took 4.8 times as long. With about 150 divide-length runs in CI
-that would have put CI far over its 30 minutes.
+divide run took 4.8 times as long. With over a hundred runs of the whole
+divider in CI that would have put CI far over its 30 minutes.
 
 tools/merge_fingers.py, run by make layout, merges fingers that share their
 four nets, model and length into one device with w summed, nf the finger
