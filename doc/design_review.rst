@@ -158,22 +158,22 @@ and say whether they are from the schematic or the extracted core.
      - runs/trim.csv; divides_overdrive at ff_cold
      - The budget given to the review was made before the trim base was raised (D8), and at ff_cold the margin falls about 0.8% for each 1% of loop gain, so the plan's 1.21 at 4.70 GHz, 300 mV could be near 1.1 at the new code 0.
      - loses margin
-     - The budget was re-run on the extracted core at the recorded codes (runs/loop_budget.md), and the divide rows at 200 mV, 300 mV and in mismatch judge the extracted core at every corner.
+     - The budget was re-run on the extracted core at the recorded codes (runs/loop_budget.md). At ff_cold, code 7, it gives 1.03 at 4.70 GHz and 200 mV and 0.89 at 300 mV, and the transistors agree: 200 mV divides and 300 mV does not (divides_overdrive, pending, D11). At 5.06 GHz the margins are 1.27 to 1.55.
      - runs/loop_budget.md; divides, divides_overdrive, divides_mismatch
    * - V2
      - Raising both trim bases by two units for ss_hot's sake also gives ff_cold a third more TIA and half more follower current, with no lower code to fall back to.
      - loses margin
-     - Kept. The extracted ff_cold loop at code 0 divides 4.70 GHz at 200 and 300 mV, and its margins are in runs/loop_budget.md and the extracted lock map. A guard band in the trim's test (a lower drive or a shorter window) is the alternative if a later corner needs it.
+     - Kept, because ss_hot needed the gain on the extracted core. The extracted ff_cold loop at code 0 divides 4.70 GHz at 200 and 300 mV, but the schematic's trim keeps code 7 there (D11), where 300 mV fails. A guard band in the trim's test, or a trim on the extracted core, is still open (pending trim_schematic_fidelity).
      - runs/loop_budget.md; runs/lock_map_ff_cold.csv (extracted)
    * - V3
      - No growth figure backs a margin: with a loop delay of 80 to 230 ps, growing a 2 to 3 mV seed to 100 mV within the bench's window needs a margin of 1.05 to 1.16, so margins near 1.2 leave 4 to 15%.
      - loses margin
-     - The divide bench itself judges growth, and the smallest margins are now well above that (runs/loop_budget.md). The model of the next step predicts its edges at the bench's growth rate.
+     - The divide bench judges growth. On the extracted core the margins at 200 and 300 mV are 1.9 or more at tt, ss_cold and ss_hot, but at 90 mV ss_hot reads 0.84 to 1.01, and the extracted core does not divide there at code 0 (runs/trim.csv), so the trim's drive is where the margin is thinnest. The model of the next step predicts its edges at the bench's growth rate.
      - divide rows; runs/loop_budget.md
    * - V4
      - With a third bled, a side's current falls to the bleed current at 250 to 375 mV pp at out, below the loop's settled swing, so the bleed's cut-off (D7) could still appear at full swing.
      - blocks division
-     - Confirmed on the extracted core at ss_hot (D7): a third bled failed at 200 and 300 mV. The bleed is a fifth now, and the extracted lock maps judge it.
+     - Confirmed on the extracted core at ss_hot (D7): a third bled failed at 200 and 300 mV. With a fifth the extracted ss_hot map divides 4.4 to 5.4 GHz at 200 and 300 mV with under 0.06% period error (runs/lock_map_ss_hot.csv).
      - lock maps; divides_overdrive
    * - V5
      - The mixer PMOS sources' vds is the TIA load drop, so their 0.13 V margin at ss_hot moves about 5 mV per 1% of resistance, and ss 85 C with low passives could leave almost none.

@@ -40,7 +40,7 @@ The core (mixer, TIA, followers, the loop return and the gm-gate bias) is drawn 
 | Stretch: 4.4 and 5.3 GHz at tt (`wide_band`) | divides | divides | extracted core | met |
 | Stretch: sensitivity 80 mV (`sensitivity_80mv`) | 80 mV or less | 100.5 mV at ss_hot | extracted core | missed |
 
-The drawn core (`signoff run signoff/core.toml`) has no DRC error, matches LVS, and divides 4.88 GHz on its own bench at every corner (`core_divide`). At the crossing corner ff, 85 C, 1.71 V the prescaler stays still with no LO and the TIA has its phase margin (signoff/crossings.toml). The loop budget with its division margins is in runs/loop_budget.md (extracted), runs/loop_budget_schematic.md and runs/loop_budget_first_cut.md (schematic), the lock maps in runs/lock_map_*.csv, the crossing runs in runs/crossings.md and the trim in runs/trim.csv.
+The drawn core (`signoff run signoff/core.toml`) has no DRC error, matches LVS, and divides 4.88 GHz on its own bench at every corner (`core_divide`). At the crossing corner ff, 85 C, 1.71 V the prescaler stays still with no LO and the TIA has its phase margin (signoff/crossings.toml). The loop budget with its division margins is in runs/loop_budget.md (extracted, final circuits), runs/loop_budget_schematic.md (schematic, a third bled) and runs/loop_budget_first_cut.md (schematic, first cut). On the extracted core its smallest margins are 1.55 at tt, 1.87 at ss_cold, 0.84 at ss_hot (5.06 GHz, 90 mV) and 0.89 at ff_cold (4.70 GHz, 300 mV, code 7), and the last two agree with the transistors. The lock maps are in runs/lock_map_*.csv: the first cut at every corner, and the final circuits extracted at ff_cold and ss_hot (the after-fix maps at tt and ss_cold were not run). The crossing runs are in runs/crossings.md and the trim in runs/trim.csv.
 
 The open items and their reasons are in `signoff/pending`, the design review in `doc/design_review.rst`, and short notes on each design failure in `doc/notes/`.
 
