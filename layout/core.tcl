@@ -37,7 +37,7 @@ file delete -force [file join $out cells]
 file mkdir [file join $out cells]
 cd [file join $out cells]
 
-# Geometry helpers, all in um
+# Geometry procedures, all in um
 
 proc q {x} { return [expr {round($x / 0.005) * 0.005}] }
 proc um {x} { return [format %.3fum [q $x]] }
