@@ -19,7 +19,8 @@ VLON lo_src_n 0 dc {lo_cm} sin({lo_cm} {-vlo/2} {fin})
 RLOP lo_src_p lo_p 150
 RLON lo_src_n lo_n 150
 
-* Bias currents as the bias block's mirrors give them, 50 uA for 9 units,
+* Bias currents as the bias block's mirrors give them, 50 uA for 9 units
+* (TIA 8 + code, its PMOS feed 5 + code, followers 6 + code),
 * each with a cascoded mirror's output resistance and its wire load.
 * ib_mixp and ib_tiap are sinks, the others sources.
 IMIX vdd ib_mix 50u
@@ -28,10 +29,10 @@ CMIX ib_mix 0 10f
 IMIXP ib_mixp 0 50u
 RMIXP ib_mixp 0 2meg
 CMIXP ib_mixp 0 10f
-ITIA vdd ib_tia {50u*(6 + trim_code)/9}
+ITIA vdd ib_tia {50u*(8 + trim_code)/9}
 RTIA vdd ib_tia 2meg
 CTIA ib_tia 0 10f
-ITIAP ib_tiap 0 {50u*(3 + trim_code)/9}
+ITIAP ib_tiap 0 {50u*(5 + trim_code)/9}
 RTIAP ib_tiap 0 2meg
 CTIAP ib_tiap 0 10f
 IFOL vdd ib_fol {50u*(6 + trim_code)/9}
