@@ -14,3 +14,4 @@ Each line is one run of `.ci/run` on a fresh clone on the 8-core development mac
 ## Where the time goes
 
 In the run of 76e5d22 the tests and the build (Verilator library, Magic layout, extraction and finger merge) take under a minute, signoff/core.toml (DRC, LVS, extraction and the core_divide row at four corners, and the planted layout fault) about 40 s, and signoff/crossings.toml about 20 s. The rest is signoff/rivdiv.toml: its spec group took 1370 s (1023 s in the run of fed4d99) and its planted bias fault 110 s. Most of the spec group is runs of the whole divider with the extracted core: 75 divide runs of 24 ns (the division rows, 48 of them in mismatch, the overdrive row and the stretch row), four sensitivity bisections of 8 runs each, and the eight testmode runs of 275 ns with the co-simulated logic, which are the longest. The finger merge keeps a divide run at about 1.2 times its schematic time, against 4.8 times with Magic's one device a finger.
+| d09650b | 1443 s | rivdiv OPEN (every failure on the pending list); core PASS; crossings PASS; .ci/run exit 0. The core's own bench now takes the bias block's current bases |
