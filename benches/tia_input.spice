@@ -14,8 +14,8 @@ VTEST test_en 0 0
 * mixer, TIA and followers wired by hand, gm gates biased as in the core
 XBIAS vdd 0 trim0 trim1 trim2 test_en ib_buf ib_mix ib_mixp ib_tia ib_tiap ib_fol ib_pre ib_c2c vgm bias
 XBUF vdd 0 in_p in_n ib_buf vgm lo_p lo_n input_buffer
-XRBP vgm gm_p 0 sky130_fd_pr__res_high_po w=1.41 l=0.86
-XRBN vgm gm_n 0 sky130_fd_pr__res_high_po w=1.41 l=0.86
+XRBP vgm gm_p 0 sky130_fd_pr__res_high_po w=1.41 l=0.55
+XRBN vgm gm_n 0 sky130_fd_pr__res_high_po w=1.41 l=0.55
 XMIX vdd 0 lo_p lo_n gm_p gm_n ib_mix ib_mixp mix_p mix_n mixer
 XTIA vdd 0 mix_p mix_n ib_tia ib_tiap tia_p tia_n tia_p tia_n tia
 XFOL vdd 0 tia_p tia_n ib_fol out_p out_n follower
@@ -26,8 +26,8 @@ RC2C ib_c2c vdd 1k
 * with the PMOS output sources and the TIA replaced by poly loads that drop
 * the TIA loads' 0.48 V at the quad's 1 mA, into a copy of the followers.
 XBIASR vdd 0 trim0 trim1 trim2 test_en rib_buf rib_mix rib_mixp rib_tia rib_tiap rib_fol rib_pre rib_c2c rvgm bias
-XRRBP rvgm rgm_p 0 sky130_fd_pr__res_high_po w=1.41 l=0.86
-XRRBN rvgm rgm_n 0 sky130_fd_pr__res_high_po w=1.41 l=0.86
+XRRBP rvgm rgm_p 0 sky130_fd_pr__res_high_po w=1.41 l=0.55
+XRRBN rvgm rgm_n 0 sky130_fd_pr__res_high_po w=1.41 l=0.55
 XRG1 rsrc_p rgm_p rtail 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=72.5 ps=72.5
 XRG2 rsrc_n rgm_n rtail 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=72.5 ps=72.5
 XRQ1 rmix_p lo_p rsrc_p 0 sky130_fd_pr__nfet_01v8_lvt w=36 l=0.18 nf=6 ad=5.22 as=5.22 pd=43.4 ps=43.4

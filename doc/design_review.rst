@@ -5,7 +5,7 @@ The plan was reviewed twice before design work, by reviewers who saw only the
 requirements and the plan and worked concrete cases through it. Each finding
 below has the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it now. R1 to R10 come from the first review, S1
-to S4 from the second. D1 to D10 were found during the design and are kept
+to S4 from the second. D1 to D12 were found during the design and are kept
 here in the same form. V1 to V9 come from the review of the changed loop:
 after the first cut missed at ff_cold, the changed loop plan was given, with
 the specification alone, to one reviewer who had no part in it and ran no
@@ -34,7 +34,7 @@ and say whether they are from the schematic or the extracted core.
    * - R3
      - The trim kept the lowest code that divides at 120 mV on the schematic, leaving no margin for extraction.
      - blocks sensitivity
-     - tools/trim.py trims at 90 mV at 4.70 and 5.06 GHz. The recorded codes are 0 at tt, ss_cold and ff_cold and 1 at ss_hot (runs/trim.csv). The extracted report at each code waits for the layout (pending row trim_extracted).
+     - tools/trim.py trims at 90 mV at 4.70 and 5.06 GHz, on rivdiv with the extracted core (D11). The recorded codes are 0 at tt, ss_cold and ff_cold and 5 at ss_hot (runs/trim.csv).
      - make trim; the sensitivity row at the recorded codes
    * - R4
      - ngspice is silent in transient and the schematic symmetric, so the fout mode started from round-off and the kept code and sensitivity measured start-up time.
@@ -154,8 +154,14 @@ and say whether they are from the schematic or the extracted core.
    * - D11
      - Without wire loads the schematic is much faster than the drawn core, and at ff_cold with 90 mV it falls into other modes (period errors of 50 to 250%) at most codes: the trim search on the schematic keeps code 7 there, while the extracted core divides 4.70 GHz at 90 mV at code 0. At code 7 the extracted ff_cold loop does not divide 4.70 GHz at 300 mV (the 3 fout cancellation of D6 at the highest bandwidth), although it does at codes 0 and 5.
      - blocks divides_overdrive at ff_cold
-     - None yet. The trim is specified on the schematic, and the schematic has no wire loads now that the drawing carries them. Listed as pending (trim_schematic_fidelity, rivdiv:spec:divides_overdrive).
-     - runs/trim.csv; divides_overdrive at ff_cold
+     - The specification has the trim search on the schematic, and it also has schematics simulated with estimated wire loads. The core's only wire loads are its extraction's, so the search now runs on the rivdiv schematic with the extracted core, the netlist that every row is judged on. The bare schematic's search is printed beside it (doc/notes/trim-schematic-fidelity.rst). The recorded codes are 0, 0, 5 and 0, and at ff_cold code 0 divides 4.70 GHz at 300 mV.
+     - make trim (runs/trim.csv, runs/trim_steps.csv); divides_overdrive at ff_cold
+   * - D12
+     - The after-fix lock map at ss_cold missed 5.1 to 5.4 GHz at 200 mV with full swing while 90, 120 and 300 mV divided there. The lock rang at about 0.5 GHz for 10 to 15 ns at high drive, a decaying remnant of the beat mode of D1, and 5.06 GHz at 200 mV, a point of the divides row, passed with 0.92% period error against the 1% allowed. At ss_hot, codes 3 and 4 rang the same way at 5.06 GHz and 300 mV (1.13%, a miss, and 0.94%).
+     - loses margin; would block divides under small shifts
+     - Gate-bias resistors shortened from 0.86 to 0.55 um (476 to about 400 ohm), which moves the return's corner from 0.9 to 1.1 GHz. On edited copies of the extracted core, 0.5 um cut the ss_cold error to 0.11% and 1.5 um made the ringing sustain. A smaller return MIM damped it too but cost ss_hot its 90 mV trim (runs/return_corner.md, doc/notes/core-lock-ringing.rst). ss_hot now trims to code 5.
+     - lock maps at every corner (runs/lock_map_*.csv); divides and divides_overdrive rows
+   * - V1
      - The budget given to the review was made before the trim base was raised (D8), and at ff_cold the margin falls about 0.8% for each 1% of loop gain, so the plan's 1.21 at 4.70 GHz, 300 mV could be near 1.1 at the new code 0.
      - loses margin
      - The budget was re-run on the extracted core at the recorded codes (runs/loop_budget.md). At ff_cold, code 7, it gives 1.03 at 4.70 GHz and 200 mV and 0.89 at 300 mV, and the transistors agree: 200 mV divides and 300 mV does not (divides_overdrive, pending, D11). At 5.06 GHz the margins are 1.27 to 1.55.
@@ -163,17 +169,17 @@ and say whether they are from the schematic or the extracted core.
    * - V2
      - Raising both trim bases by two units for ss_hot's sake also gives ff_cold a third more TIA and half more follower current, with no lower code to fall back to.
      - loses margin
-     - Kept, because ss_hot needed the gain on the extracted core. The extracted ff_cold loop at code 0 divides 4.70 GHz at 200 and 300 mV, but the schematic's trim keeps code 7 there (D11), where 300 mV fails. A guard band in the trim's test, or a trim on the extracted core, is still open (pending trim_schematic_fidelity).
+     - Kept, because ss_hot needed the gain on the extracted core. The trim now runs on the extracted core (D11) and keeps code 0 at ff_cold, which divides 4.70 GHz at 200 and 300 mV.
      - runs/loop_budget.md; runs/lock_map_ff_cold.csv (extracted)
    * - V3
      - No growth figure backs a margin: with a loop delay of 80 to 230 ps, growing a 2 to 3 mV seed to 100 mV within the bench's window needs a margin of 1.05 to 1.16, so margins near 1.2 leave 4 to 15%.
      - loses margin
-     - The divide bench judges growth. On the extracted core the margins at 200 and 300 mV are 1.9 or more at tt, ss_cold and ss_hot, but at 90 mV ss_hot reads 0.84 to 1.01, and the extracted core does not divide there at code 0 (runs/trim.csv), so the trim's drive is where the margin is thinnest. The model of the next step predicts its edges at the bench's growth rate.
+     - The divide bench judges growth. On the extracted core the margins at 200 and 300 mV are 1.9 or more at tt, ss_cold and ss_hot, but at 90 mV ss_hot reads 0.84 to 1.01, and the extracted core did not divide there at code 0, so the trim's drive is where the margin is thinnest. The trim on the extracted core (D11) now raises ss_hot to the code that divides at 90 mV. The model of the next step predicts its edges at the bench's growth rate.
      - divide rows; runs/loop_budget.md
    * - V4
      - With a third bled, a side's current falls to the bleed current at 250 to 375 mV pp at out, below the loop's settled swing, so the bleed's cut-off (D7) could still appear at full swing.
      - blocks division
-     - Confirmed on the extracted core at ss_hot (D7): a third bled failed at 200 and 300 mV. With a fifth the extracted ss_hot map divides 4.4 to 5.4 GHz at 200 and 300 mV with under 0.06% period error (runs/lock_map_ss_hot.csv).
+     - Confirmed on the extracted core at ss_hot (D7): a third bled failed at 200 and 300 mV. With a fifth the extracted ss_hot map at code 0 divides 4.4 to 5.4 GHz at 200 and 300 mV with under 0.06% period error (runs/lock_map_ss_hot_code0.csv).
      - lock maps; divides_overdrive
    * - V5
      - The mixer PMOS sources' vds is the TIA load drop, so their 0.13 V margin at ss_hot moves about 5 mV per 1% of resistance, and ss 85 C with low passives could leave almost none.

@@ -86,28 +86,34 @@ def test_searches_fail_outside_signoff(script, tmp_path):
     assert "=" not in done.stdout
 
 
-# extracted check of make trim
+# steps of make trim
 
-LINES = """divide ss_hot fin=4700000000.0 trim_code=1.0 vin=0.09: vout_pp=0.41, divides=1, swing_mv=412.5
-divide ss_hot fin=5060000000.0 trim_code=1.0 vin=0.09: vout_pp=0.0002, divides=0, swing_mv=0.2
-row divides, met on the extracted layout: 1 (at least 1) at ss_hot fin=4700000000.0
+STEPS = """trim: code 0 at 4.70 GHz divides 1 swing 1271 mV
+trim: code 0 at 5.06 GHz divides 0 swing 3 mV
+trim: code 1 at 4.70 GHz divides 1 swing 1290 mV
+trim: code 1 at 5.06 GHz divides 1 swing 1302 mV
+trim_code = 1
 """
 
 
-def test_divide_lines_reads_each_edge():
-    found = trim.divide_lines(LINES, "ss_hot")
-    assert found == {4.70e9: (1, 412.5), 5.06e9: (0, 0.2)}
+def test_search_steps_reads_each_step():
+    steps, code = trim.search_steps(STEPS)
+    assert code == 1
+    assert steps[1] == (0, 5.06e9, 0, 3.0)
+    assert [step[0] for step in steps] == [0, 0, 1, 1]
 
 
-def test_divide_lines_ignores_other_corners():
-    assert trim.divide_lines(LINES, "ss_cold") == {}
+def test_search_without_a_code_gives_none():
+    steps, code = trim.search_steps(STEPS.replace("trim_code = 1\n", ""))
+    assert code is None
+    assert len(steps) == 4
 
 
-def test_divide_lines_repeated_edge_fails():
+def test_garbled_step_fails():
     with pytest.raises(ValueError):
-        trim.divide_lines(LINES + LINES.splitlines()[0] + "\n", "ss_hot")
+        trim.search_steps("trim: code 2 at 4.70 GHz divides yes swing 12 mV\n")
 
 
-def test_divide_lines_without_divides_fails():
-    with pytest.raises(KeyError):
-        trim.divide_lines("divide tt fin=4700000000.0 vin=0.09: vout_pp=0.4, swing_mv=400\n", "tt")
+def test_two_codes_fail():
+    with pytest.raises(ValueError):
+        trim.search_steps(STEPS + "trim_code = 3\n")

@@ -2,16 +2,14 @@
 """Trim search, as the tester runs it: the lowest code that divides at both band edges.
 
 Run at one corner through signoff (command bench "trim"), it prints
-trim_code. With --record it runs that bench on the schematic at every corner,
-writes benches/trim_codes.spice, then runs the divide bench on the extracted
-core at each recorded code and both edges, and writes both to runs/trim.csv.
+trim_code. With --record it runs that bench at every corner on rivdiv with the
+extracted core, and on the bare schematic for comparison, writes the first
+search's codes to benches/trim_codes.spice and both to runs/trim.csv.
 """
 
 import argparse
 import concurrent.futures
 import csv
-import os
-import pathlib
 import re
 import subprocess
 import sys
@@ -45,123 +43,119 @@ def search(folder, header, netlist):
     return lowest_code(decide)
 
 
-def extracted_result(corner, code):
-    """{fin: (divides, swing_mv)} of the extracted core at both edges, or None."""
-    done = subprocess.run(
-        ["signoff", "sim", "signoff/rivdiv.toml", "divide", "--corner", corner,
-         "--samples", "0", "-j", "2", "--out", f"build/trim/extracted/{corner}",
-         "--at", "fin=" + ",".join(f"{fin:g}" for fin in EDGES),
-         "--at", f"vin={DRIVE:g}", "--at", f"trim_code={code}"],
-        cwd=ROOT, capture_output=True, text=True)
-    try:
-        found = divide_lines(done.stdout, corner)
-    except (KeyError, ValueError) as error:
-        print(f"trim: {corner}: unreadable divide line ({error})", file=sys.stderr)
-        return None
-    # signoff sim also exits non-zero when a row misses at this drive, so the
-    # printed runs decide, and a missing edge fails
-    if sorted(found) != sorted(EDGES):
-        sys.stderr.write(done.stderr)
-        return None
-    return found
+STEP = re.compile(r"trim: code (\d+) at ([\d.]+) GHz divides ([01]) swing ([\d.]+) mV$")
 
 
-def divide_lines(text, corner):
-    """{fin: (divides, swing_mv)} from the lines that signoff sim prints for each divide run."""
-    found = {}
+def search_steps(text):
+    """(code, fin, divides, swing_mv) of every step, and the code found or None."""
+    steps = []
     for line in text.splitlines():
-        match = re.match(rf"divide {corner} fin=([\d.e+]+) .*: (.*)$", line)
+        if not line.startswith("trim: code "):
+            continue
+        match = STEP.match(line)
         if not match:
-            continue
-        figures = dict(item.split("=", 1) for item in match.group(2).split(", "))
-        fin = float(match.group(1))
-        if fin in found:
-            raise ValueError(f"two divide runs at {fin:g} Hz")
-        found[fin] = (int(float(figures["divides"])), float(figures["swing_mv"]))
-    return found
+            raise ValueError(f"unreadable step: {line!r}")
+        code, fin, divides, swing = match.groups()
+        steps.append((int(code), round(float(fin) * 1e9, -6), int(divides), float(swing)))
+    found = re.findall(r"^trim_code = (\d+)$", text, re.MULTILINE)
+    if len(found) > 1:
+        raise ValueError("more than one trim_code line")
+    return steps, int(found[0]) if found else None
 
 
-def recorded_codes():
-    """(corner, code, no search status) rows from benches/trim_codes.spice."""
-    text = (ROOT / "benches" / "trim_codes.spice").read_text()
-    codes = dict(re.findall(r"trim_code_(\w+)=(\d+)", text))
-    if sorted(codes) != sorted(CORNERS):
-        raise ValueError("benches/trim_codes.spice does not give a code for every corner")
-    return [(corner, int(codes[corner]), "") for corner in CORNERS]
+def run_search(corner, netlist):
+    """The trim bench at one corner, on the extracted core or on the bare schematic."""
+    command = ["signoff", "sim", "signoff/rivdiv.toml", "trim", "--corner", corner,
+               "--out", f"build/trim/{netlist}/{corner}"]
+    if netlist == "schematic":
+        command.append("--schematic")
 
+    # signoff prints only the figure; the steps are in the bench's own log
+    log = ROOT / "build" / "trim" / netlist / corner / "spec" / "trim" / corner / "command.log"
+    log.unlink(missing_ok=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    try:
+        text = log.read_text()
+        steps, code = search_steps(text)
+    except (OSError, ValueError) as error:
+        print(f"trim: {corner} {netlist}: {error}", file=sys.stderr)
+        sys.stderr.write(done.stdout[-2000:] + done.stderr[-2000:])
+        return [], None, False
 
-def check_extracted(rows):
-    extracted = {}
-    for corner, code, _ in rows:
-        extracted[corner] = extracted_result(corner, code)
-        if extracted[corner] is None:
-            print(f"trim: {corner}: the extracted divide runs at code {code} failed",
-                  file=sys.stderr)
-            continue
-        for fin, (divides, swing) in sorted(extracted[corner].items()):
-            print(f"trim: {corner} extracted at code {code}, {fin / 1e9:.2f} GHz "
-                  f"divides {divides} swing {swing:.0f} mV")
-    write_table(rows, extracted)
-    return 0 if all(extracted.values()) else 1
+    # a search that ended without a code and without saying so crashed
+    completed = code is not None or "no code divides at both edges" in text
+    if not completed:
+        print(f"trim: {corner} {netlist}: the search did not finish", file=sys.stderr)
+        sys.stderr.write(done.stdout[-2000:] + done.stderr[-2000:])
+    return steps, code, completed
 
 
 def record():
-    def search_corner(corner):
-        done = subprocess.run(
-            ["signoff", "sim", "signoff/rivdiv.toml", "trim", "--corner", corner, "--schematic",
-             "--out", f"build/trim/schematic/{corner}"],
-            cwd=ROOT, capture_output=True, text=True)
-        found = re.search(r"trim_code\s*=\s*(\d+)", done.stdout)
-        return corner, int(found.group(1)) if found else None, done.returncode
+    # the recorded search runs on the netlist that every row is judged on, the
+    # rivdiv schematic whose core carries its extracted wire loads; the bare
+    # schematic's search is kept beside it for comparison
+    jobs = [(corner, netlist) for netlist in ("extracted", "schematic") for corner in CORNERS]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        found = dict(zip(jobs, pool.map(lambda job: run_search(*job), jobs)))
 
-    # one search a corner, each a single ngspice run at a time
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
-        rows = list(pool.map(search_corner, CORNERS))
-    for corner, code, _ in rows:
-        print(f"trim: {corner} code {code if code is not None else 'none'}")
+    codes = {corner: found[(corner, "extracted")][1] for corner in CORNERS}
+    finished = all(completed for _, _, completed in found.values())
+    for corner in CORNERS:
+        bare = found[(corner, "schematic")][1]
+        print(f"trim: {corner} code {show(codes[corner])} (bare schematic {show(bare)})")
+    write_tables(found)
 
-    missing = [corner for corner, code, _ in rows if code is None]
-    if missing:
-        write_table(rows, {})
-        print(f"trim: no code divides at {', '.join(missing)}; "
-              f"benches/trim_codes.spice is left as it was", file=sys.stderr)
+    missing = [corner for corner in CORNERS if codes[corner] is None]
+    if missing or not finished:
+        print(f"trim: no code found at {', '.join(missing) or 'every corner'}, or a search "
+              f"did not finish; benches/trim_codes.spice is left as it was", file=sys.stderr)
         return 1
 
-    codes = " ".join(f"trim_code_{corner}={code}" for corner, code, _ in rows)
+    text = " ".join(f"trim_code_{corner}={codes[corner]}" for corner in CORNERS)
     (ROOT / "benches" / "trim_codes.spice").write_text(
         "* Generated by tools/trim.py --record (make trim), do not edit\n"
-        "* lowest code dividing at 4.70 and 5.06 GHz with 90 mV, schematic\n"
+        "* lowest code dividing at 4.70 and 5.06 GHz with 90 mV, rivdiv with the extracted core\n"
         "* trim_code is picked by corner_index (tt 0, ss_cold 1, ss_hot 2, ff_cold 3)\n"
-        f".param {codes}\n")
+        f".param {text}\n")
+    return 0 if finished else 1
 
-    return check_extracted(rows)
+
+def show(code):
+    return "none" if code is None else str(code)
 
 
-def write_table(rows, extracted):
-    """runs/trim.csv: the schematic search and the extracted check at each code."""
-    header = ["corner", "code", "signoff_exit"]
-    for fin in EDGES:
-        header += [f"extracted_divides_{fin / 1e9:.2f}GHz", f"extracted_swing_mv_{fin / 1e9:.2f}GHz"]
+def write_tables(found):
+    """runs/trim.csv, the codes and the recorded code's edges; runs/trim_steps.csv, every step."""
+    first = "# Generated by tools/trim.py --record (make trim)\n"
     with open(ROOT / "runs" / "trim.csv", "w", newline="") as handle:
+        handle.write(first)
         writer = csv.writer(handle)
+        header = ["corner", "code", "bare_schematic_code"]
+        for fin in EDGES:
+            header += [f"divides_{fin / 1e9:.2f}GHz", f"swing_mv_{fin / 1e9:.2f}GHz"]
         writer.writerow(header)
-        for corner, code, status in rows:
-            row = [corner, "" if code is None else code, status]
-            checked = extracted.get(corner)
+        for corner in CORNERS:
+            steps, code, _ = found[(corner, "extracted")]
+            row = [corner, show(code), show(found[(corner, "schematic")][1])]
             for fin in EDGES:
-                row += list(checked[fin]) if checked else ["", ""]
+                at_code = [step for step in steps if step[0] == code and step[1] == fin]
+                row += [at_code[0][2], at_code[0][3]] if at_code else ["", ""]
             writer.writerow(row)
+
+    with open(ROOT / "runs" / "trim_steps.csv", "w", newline="") as handle:
+        handle.write(first)
+        writer = csv.writer(handle)
+        writer.writerow(["netlist", "corner", "code", "fin_ghz", "divides", "swing_mv"])
+        for (corner, netlist), (steps, _, _) in sorted(found.items(), key=lambda item: item[0][::-1]):
+            for code, fin, divides, swing in steps:
+                writer.writerow([netlist, corner, code, f"{fin / 1e9:.2f}", divides, swing])
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--record", action="store_true",
                         help="run the search at every corner and write the codes")
-    parser.add_argument("--extracted-only", action="store_true",
-                        help="with --record, keep the recorded codes and redo only the extracted check")
     options = parser.parse_args(argv)
-    if options.record and options.extracted_only:
-        return check_extracted(recorded_codes())
     if options.record:
         return record()
 
