@@ -154,8 +154,8 @@ and say whether they are from the schematic or the extracted core.
    * - D11
      - Without wire loads the schematic is much faster than the drawn core, and at ff_cold with 90 mV it falls into other modes (period errors of 50 to 250%) at most codes: the trim search on the schematic keeps code 7 there, while the extracted core divides 4.70 GHz at 90 mV at code 0. At code 7 the extracted ff_cold loop does not divide 4.70 GHz at 300 mV (the 3 fout cancellation of D6 at the highest bandwidth), although it does at codes 0 and 5.
      - blocks divides_overdrive at ff_cold
-     - The specification has the trim search on the schematic, and it also has schematics simulated with estimated wire loads. The core's only wire loads are its extraction's, so the search now runs on the rivdiv schematic with the extracted core, the netlist that every row is judged on. The bare schematic's search is printed beside it (doc/notes/trim-schematic-fidelity.rst). The recorded codes are 0, 0, 5 and 0, and at ff_cold code 0 divides 4.70 GHz at 300 mV.
-     - make trim (runs/trim.csv, runs/trim_steps.csv); divides_overdrive at ff_cold
+     - The specification has the trim search on the schematic, and it also has schematics simulated with estimated wire loads. The core's only wire loads are its extraction's, so the search now runs on the rivdiv schematic with the extracted core, the netlist that every row is judged on. The bare schematic's search is printed beside it (doc/notes/trim-schematic-fidelity.rst). The recorded codes are 0, 0, 5 and 0, and at ff_cold code 0 divides 4.70 GHz at 300 mV. At these codes the bare schematic meets every division row, divides_overdrive, output_swing and the mismatch run at every corner, but its sensitivity at ff_cold is 128.8 mV, since it falls into other modes at low drive there (runs/schematic_rows.txt).
+     - make trim (runs/trim.csv, runs/trim_steps.csv); make schematic-rows; divides_overdrive at ff_cold
    * - D12
      - The after-fix lock map at ss_cold missed 5.1 to 5.4 GHz at 200 mV with full swing while 90, 120 and 300 mV divided there. The lock rang at about 0.5 GHz for 10 to 15 ns at high drive, a decaying remnant of the beat mode of D1, and 5.06 GHz at 200 mV, a point of the divides row, passed with 0.92% period error against the 1% allowed. At ss_hot, codes 3 and 4 rang the same way at 5.06 GHz and 300 mV (1.13%, a miss, and 0.94%).
      - loses margin; would block divides under small shifts
