@@ -25,7 +25,7 @@ and say whether they are from the schematic or the extracted core.
      - The mixer had no load of its own, so its 1 mA a side reached the quad drains through the TIA feedback resistor and put the TIA input below the quad sources at ss_cold.
      - blocks every division row
      - PMOS sources feed each quad drain's whole DC current (30 x ib_mixp), so R_F (2.2 kohm) carries only the mismatch of the two mirrors, 26 to 48 uA. The TIA input sits at 1.09 to 1.34 V over the corners and codes.
-     - make headroom at every corner (runs/headroom.txt): the smallest vds - vdsat of any stacked device is 0.108 V (mixer tail, ss_hot); the output common mode is 0.45 to 0.71 V.
+     - make headroom at every corner (runs/headroom.txt): the smallest vds - vdsat of any stacked device is 0.092 V (TIA tail, ss_hot at code 5), and every other is 0.110 V or more; the output common mode is 0.40 to 0.70 V.
    * - R2
      - The divides window did not fit in a 20 ns record, so every divide row, the bisection and the trim would fail on a correct divider.
      - blocks
@@ -45,7 +45,7 @@ and say whether they are from the schematic or the extracted core.
      - The follower output sat below the LO buffer's input range, and a plain capacitor load hid it.
      - blocks use of the LO
      - benches/lo_load.spice is a replica of the AC-coupled LO buffer (MIM, high-poly bias, NMOS pair and tail) on its own supply. The followers are wide LVT devices with low-density sinks.
-     - divide prints out_cm_v: 0.45 to 0.71 V over the corners at the operating point (runs/headroom.txt), 0.39 V at ss_cold code 7, inside 0.35 to 1.1 V.
+     - divide prints out_cm_v: 0.40 to 0.70 V over the corners at the operating point (runs/headroom.txt), 0.38 V at ss_cold code 7, inside 0.35 to 1.1 V.
    * - R6
      - A quad sized for 1 mA put enough capacitance on the buffer to pull its pole to 4 to 6 GHz at ss_hot.
      - blocks sensitivity at the worst corner
@@ -90,7 +90,7 @@ and say whether they are from the schematic or the extracted core.
      - Upper trim codes drew the TIA output down and took the followers' headroom at ss_cold.
      - blocks the upper codes
      - The PMOS sources at the TIA outputs carry the whole trimmed share of the tail plus a fixed third (ib_tiap is 50 uA x (3 + code)/9), so the load resistors carry 0.5 mA a side at every code.
-     - make headroom at ss_cold with codes 0 and 7 (runs/headroom.txt): the TIA output moves from 1.22 to 1.18 V and the output common mode from 0.46 to 0.39 V; the smallest margin stays 0.11 V.
+     - make headroom at ss_cold with codes 0 and 7 (runs/headroom.txt): the TIA output moves from 1.21 to 1.17 V and the output common mode from 0.45 to 0.38 V; the smallest margin stays 0.115 V.
    * - D1
      - The first closed loop settled into a beat mode at fin with a slow beat instead of dividing.
      - blocks division
@@ -104,7 +104,7 @@ and say whether they are from the schematic or the extracted core.
    * - D3
      - The TIA's return ratio was only 1.0 to 1.45 at balance (1.003 at ff_cold, 0.78 at ff, 85 C, 1.71 V, where the phase-margin measure found no crossing), because the quad's two devices on each TIA input present their channel resistance in parallel at balance and loaded the input to about 0.5 kohm.
      - loses margin; no figure at one crossing
-     - The fix is in the quad's bias. A fifth of the gm pair's current is bled in at the quad sources, so the quad carries 1.2 mA a side and is 0.18 um long, and the feedback resistors are 1.48 kohm. The return ratio at balance is now 2.0 (ff_cold) to 2.7 (ss_cold) on the extracted core, crossing unity at 0.96 to 1.34 GHz with 85 to 100 degrees. At fout the TIA gives 2.1 to 2.4 times the transimpedance of a plain poly load with the same 0.48 V drop at the quad's 1 mA, and it falls 3 to 6.4 times from fout to 3 fout against 1.3 to 1.8 times for the plain load.
+     - The fix is in the quad's bias. A fifth of the gm pair's current is bled in at the quad sources, so the quad carries 1.2 mA a side and is 0.18 um long, and the feedback resistors are 1.48 kohm. The return ratio at balance is now 2.0 (ff_cold) to 2.7 (ss_cold) on the extracted core, crossing unity at 0.96 to 1.34 GHz with 85 to 100 degrees. At fout the TIA gives 2.5 to 2.7 times the transimpedance of a plain poly load with the same 0.48 V drop at the quad's 1 mA, and it falls 3.0 to 6.2 times from fout to 3 fout against 1.2 to 1.6 times for the plain load (schematic, final circuits).
      - tia_stability row at every corner (extracted); tia_input bench at every corner (runs/tia_input.txt, schematic); crossing_tia_stability (runs/crossings.md) and signoff/crossings.toml at ff, 85 C, 1.71 V
    * - D4
      - Test mode counted nothing: first because the co-simulated logic missed a reset that was low from time zero, then because the prescaler's bias node settles over about 100 ns at ss_cold.

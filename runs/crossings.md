@@ -5,24 +5,26 @@ The four locked corners pair slow devices with high passives and fast devices wi
 | Corner | Process | VDD (V) | Temperature (C) | Res and cap | Trim code (corner_index) |
 |---|---|---|---|---|---|
 | ss_cold_low | ss | 1.71 | -40 | low | 0 (1, as ss_cold) |
-| ss_hot_low | ss | 1.71 | 85 | low | 0 (2, as ss_hot) |
-| ff_cold_high | ff | 1.89 | -40 | high | 7 (3, as ff_cold) |
-| ff_hot_low | ff | 1.71 | 85 | low | 7 (3, as ff_cold) |
+| ss_hot_low | ss | 1.71 | 85 | low | 5 (2, as ss_hot) |
+| ff_cold_high | ff | 1.89 | -40 | high | 0 (3, as ff_cold) |
+| ff_hot_low | ff | 1.71 | 85 | low | 0 (3, as ff_cold) |
 | sf_tt | sf | 1.8 | 27 | typical | 0 (0, as tt) |
 | fs_tt | fs | 1.8 | 27 | typical | 0 (0, as tt) |
 
 ## Results on the final circuits
 
-Run here with `signoff run benches/crossings.toml -j 3 --out build/crossings_run` on commit 7aae2b1, with the core extracted (its layout and merged extraction, as in signoff/rivdiv.toml) and the other blocks from their schematics. signoff judged every row, and all 7 rows are met at all 6 corners. The input buffer has no row here, so its bench was run on its own with `signoff sim benches/crossings.toml buffer --corner ss_cold_low,ss_hot_low,ff_cold_high,ff_hot_low,sf_tt,fs_tt --samples 0 --schematic -j 3`.
+Run here with `signoff run benches/crossings.toml -j 4 --out build/crossings_run` on commit 586fe5c, with the core extracted (its layout and merged extraction, as in signoff/rivdiv.toml) and the other blocks from their schematics, at the recorded trim codes above. signoff judged every row, and all 7 rows are met at all 6 corners (SIGNOFF PASS). The input buffer has no row here, so its bench was run on its own with `signoff sim benches/crossings.toml buffer --corner ss_cold_low,ss_hot_low,ff_cold_high,ff_hot_low,sf_tt,fs_tt --samples 0 --schematic -j 3` on commit 7aae2b1. Neither the buffer, its bench nor the bias block has changed since, and the trim code does not reach the buffer, so that run was not repeated.
 
 | Corner | Divides 4.88 GHz, 200 mV | Swing (mV pp) | Quiet (mV pp) | Bias started | TIA phase margin (deg) | Prescaler edges with no LO | Prescaler ratio | Buffer gain at 5.06 GHz | Quad-gate drive at 120 mV (mV pp) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_low | 1 | 969.6 | 0.000603 | 1 | 91.3 | 0 | 16 | 1.5649 | 382.36 |
-| ss_hot_low | 1 | 1051 | 0.0006753 | 1 | 100.2 | 0 | 16 | 1.4859 | 352.33 |
-| ff_cold_high | 1 | 1136 | 0.0004479 | 1 | 99.73 | 0 | 16 | 1.5335 | 360.53 |
-| ff_hot_low | 1 | 1447 | 0.0003044 | 1 | 131.3 | 0 | 16 | 1.5117 | 357.45 |
-| sf_tt | 1 | 883.2 | 0.0009675 | 1 | 99.55 | 0 | 16 | 1.5465 | 378.77 |
-| fs_tt | 1 | 906.5 | 0.0008919 | 1 | 100.2 | 0 | 16 | 1.5709 | 380.9 |
+| ss_cold_low | 1 | 957.3 | 0.000603 | 1 | 91.26 | 0 | 16 | 1.5649 | 382.36 |
+| ss_hot_low | 1 | 1171 | 0.0003577 | 1 | 107.9 | 0 | 16 | 1.4859 | 352.33 |
+| ff_cold_high | 1 | 582.1 | 0.001206 | 1 | 102.0 | 0 | 16 | 1.5335 | 360.53 |
+| ff_hot_low | 1 | 1201 | 0.0006894 | 1 | 122.3 | 0 | 16 | 1.5117 | 357.45 |
+| sf_tt | 1 | 872.7 | 0.0009675 | 1 | 99.52 | 0 | 16 | 1.5465 | 378.77 |
+| fs_tt | 1 | 895.5 | 0.0008919 | 1 | 100.1 | 0 | 16 | 1.5709 | 380.9 |
+
+The run before the gate-bias resistors were shortened (commit 7aae2b1, with code 7 at ff_cold_high and ff_hot_low and 0 elsewhere) also met every row, with swings of 883 to 1447 mV and phase margins of 91.3 to 131.3 degrees.
 
 The limits are the specification's or the matching own row's: divides, at least 300 mV pp of swing, at most 20 mV pp with no input, the bias started, at least 45 degrees, no prescaler edge with no LO, and a ratio of 16.
 
