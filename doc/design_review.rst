@@ -164,7 +164,7 @@ and say whether they are from the schematic or the extracted core.
    * - V1
      - The budget given to the review was made before the trim base was raised (D8), and at ff_cold the margin falls about 0.8% for each 1% of loop gain, so the plan's 1.21 at 4.70 GHz, 300 mV could be near 1.1 at the new code 0.
      - loses margin
-     - The budget was re-run on the extracted core at the recorded codes (runs/loop_budget.md). At ff_cold, code 7, it gives 1.03 at 4.70 GHz and 200 mV and 0.89 at 300 mV, and the transistors agree: 200 mV divides and 300 mV does not (divides_overdrive, pending, D11). At 5.06 GHz the margins are 1.27 to 1.55.
+     - The budget was re-run on the extracted core. At ff_cold, code 7, it gave 1.03 at 4.70 GHz and 200 mV and 0.89 at 300 mV, and the transistors agreed: 200 mV divided and 300 mV did not (D11). At the code now recorded, 0, the ff_cold margins are 1.73 to 2.60, and 300 mV divides (runs/loop_budget.md).
      - runs/loop_budget.md; divides, divides_overdrive, divides_mismatch
    * - V2
      - Raising both trim bases by two units for ss_hot's sake also gives ff_cold a third more TIA and half more follower current, with no lower code to fall back to.
@@ -174,7 +174,7 @@ and say whether they are from the schematic or the extracted core.
    * - V3
      - No growth figure backs a margin: with a loop delay of 80 to 230 ps, growing a 2 to 3 mV seed to 100 mV within the bench's window needs a margin of 1.05 to 1.16, so margins near 1.2 leave 4 to 15%.
      - loses margin
-     - The divide bench judges growth. On the extracted core the margins at 200 and 300 mV are 1.9 or more at tt, ss_cold and ss_hot, but at 90 mV ss_hot reads 0.84 to 1.01, and the extracted core did not divide there at code 0, so the trim's drive is where the margin is thinnest. The trim on the extracted core (D11) now raises ss_hot to the code that divides at 90 mV. The model of the next step predicts its edges at the bench's growth rate.
+     - The divide bench judges growth. On the extracted core the margins at 200 and 300 mV are 1.9 or more at tt, ss_cold and ss_hot, but at 90 mV ss_hot reads 0.84 to 1.01, and the extracted core did not divide there at code 0, so the trim's drive is where the margin is thinnest. The trim on the extracted core (D11) now raises ss_hot to code 5, where the 90 mV margins are 1.26 at 4.70 GHz and 1.06 at 5.06 GHz (runs/loop_budget.md). The model of the next step predicts its edges at the bench's growth rate.
      - divide rows; runs/loop_budget.md
    * - V4
      - With a third bled, a side's current falls to the bleed current at 250 to 375 mV pp at out, below the loop's settled swing, so the bleed's cut-off (D7) could still appear at full swing.
