@@ -16,4 +16,4 @@ Each line is one run of `.ci/run` on a fresh clone on the 8-core development mac
 
 ## Where the time goes
 
-In the run of a2aaf37 the tests took 18 s and the build (Verilator library, Magic layout, extraction and finger merge) under a minute. signoff/core.toml (DRC, LVS, extraction, the core_divide row at four corners and the planted layout fault) took about 40 s and signoff/crossings.toml about 20 s. The rest is signoff/rivdiv.toml: its spec group took 1528 s (1370 s in the run of 76e5d22) and its planted bias fault 114 s. Most of the spec group is runs of the whole divider with the extracted core: 75 divide runs of 24 ns (the division rows, 48 of them in mismatch, the overdrive row and the stretch row), four sensitivity bisections of 8 runs each, and the eight testmode runs of 275 ns with the co-simulated logic, which are the longest. The finger merge keeps a divide run at about 1.2 times its schematic time, against 4.8 times with Magic's one device a finger. The same circuits took 1486 s in the run of 870cbeb, so the wall time varies by about 15% between runs. With 69 s to spare in the slower run, so the model and flow rows still to come must bring time of their own down, most simply by a shorter testmode run once the prescaler's bias settles faster (pending prescaler_bias_settling).
+In the run of a2aaf37 the tests took 18 s and the build (Verilator library, Magic layout, extraction and finger merge) under a minute. signoff/core.toml (DRC, LVS, extraction, the core_divide row at four corners and the planted layout fault) took about 40 s and signoff/crossings.toml about 20 s. The rest is signoff/rivdiv.toml: its spec group took 1528 s (1370 s in the run of 76e5d22) and its planted bias fault 114 s. Most of the spec group is runs of the whole divider with the extracted core: 75 divide runs of 24 ns (the division rows, 48 of them in mismatch, the overdrive row and the stretch row), four sensitivity bisections of 8 runs each, and the eight testmode runs of 275 ns with the co-simulated logic, which are the longest. The finger merge keeps a divide run at about 1.2 times its schematic time, against 4.8 times with Magic's one device a finger. The same circuits took 1486 s in the run of 870cbeb, so the wall time varies by about 15% between runs. The slower run had 69 s to spare, so the model and flow rows still to come must bring time of their own down, most simply by a shorter testmode run once the prescaler's bias settles faster (pending prescaler_bias_settling).
