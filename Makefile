@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build deps sim test layout test-python test-logic logic-bench logic-reset signoff trim schematic-rows budget map headroom buffer open_loop tia_input $(BENCHES) clean
+.PHONY: all build deps sim test layout test-python test-logic logic-bench logic-reset signoff trim schematic-rows budget map model model-record headroom buffer open_loop tia_input $(BENCHES) clean
 
 all: build
 
@@ -82,6 +82,15 @@ budget:
 	$(PYTHON) tools/budget.py --record $(if $(SCHEMATIC),--schematic) \
 		$(if $(filter command line environment,$(origin CORNER)),--corner $(CORNER)) \
 		$(if $(FIN),--fin $(FIN)) $(if $(VIN),--vin $(VIN))
+
+# loop-gain model at one corner: lock band at 200 mV, and at tt the
+# transistors' upper edge beside it
+model: build
+	signoff sim signoff/rivdiv.toml model --corner $(CORNER) --samples 0 --out build/model/band_$(CORNER)
+
+# model at every corner and its sensitivity curves, into runs/model.md and runs/model_curve.csv
+model-record: build
+	$(PYTHON) -m model record
 
 # every divide and sensitivity row on the bare schematic (no wire loads) at
 # every corner and the recorded codes, into runs/schematic_rows.txt

@@ -61,7 +61,9 @@ XLOAD vdd_load 0 out_p out_n lo_load
 BSEEDP 0 out_p i = {seed}*v(seed_wave)
 BSEEDN 0 out_n i = {-seed}*v(seed_wave)
 
-.tran 2p 24n
+* Steps of at most 4 ps halve the run time against 2 ps and move the
+* figures by well under the limits' margins (runs/timestep.md).
+.tran 4p 24n
 .save v(lo_src_p) v(lo_src_n) v(out_p) v(out_n) i(VDD)
 
 .control

@@ -7,8 +7,13 @@ rivdiv loop opened at fb, driven at fout, 3 fout or 5 fout, out loaded by a seco
 .param vfb = 0.01
 .param fb_harmonic = 1
 .param fb_phase = 0
-VFBP fb_p 0 sin(0.5 {vfb/2} {fb_harmonic*fin/2} 0 0 {fb_phase})
-VFBN fb_n 0 sin(0.5 {-vfb/2} {fb_harmonic*fin/2} 0 0 {fb_phase})
+
+* The drive may grow as exp(growth t) and is vfb at growth_time. ngspice's
+* damping factor takes the negative growth.
+.param growth = 0
+.param growth_time = 0
+VFBP fb_p 0 sin(0.5 {vfb/2*exp(-growth*growth_time)} {fb_harmonic*fin/2} 0 {-growth} {fb_phase})
+VFBN fb_n 0 sin(0.5 {-vfb/2*exp(-growth*growth_time)} {fb_harmonic*fin/2} 0 {-growth} {fb_phase})
 VTEST test_en 0 0
 CPRE pre_clk 0 10f
 
@@ -34,7 +39,9 @@ RDUMMYC dib_c2c 0 10k
 * the seed is not wanted here
 .param seed = 0
 
-.tran 2p 12n
+* 4 ps steps, as in the divide bench
+.param tstop = 12n
+.tran 4p {tstop}
 .save v(fb_p) v(fb_n) v(out_p) v(out_n)
 
 .control

@@ -34,7 +34,7 @@ def test_budget_of_known_gains():
 
 
 def test_budget_without_5fout_drive_fails():
-    with pytest.raises(divides.RecordError, match="no drive at 5 fout"):
+    with pytest.raises(loop_gain.LoopError, match="no drive at 5 fout"):
         budget.budget(records(GAINS, harmonics=(1, 3)))
 
 

@@ -110,7 +110,7 @@ def test_missing_drive_at_3fout_fails():
     found = loop_gain.gains_from(records(GAINS, harmonics=(1,)))
     with pytest.raises(divides.RecordError, match="no drive at 3 fout"):
         loop_gain.named(found)
-    with pytest.raises(divides.RecordError, match="no drive at 3 fout"):
+    with pytest.raises(loop_gain.LoopError, match="no drive at 3 fout"):
         loop_gain.margin(found, (1, 3))
 
 

@@ -79,7 +79,7 @@ def run_point(pool, folder, header, netlist, code, fin, vin, tones, drive_phase=
                                                "benches/open_loop.spice", "open_loop.dat")
                 try:
                     return loop_gain.read(record, fin / 2, START, PERIODS)
-                except divides.RecordError as error:
+                except (divides.RecordError, loop_gain.LoopError) as error:
                     raise divider_runs.RunError(f"{record}: {error}") from None
 
             futures.append(pool.submit(one))
@@ -98,7 +98,7 @@ def corner_budget(corner, points, tones=TONES, drive_phase=0.0):
             records = [future.result() for future in futures]
             try:
                 figures = budget(records, tones)
-            except divides.RecordError as error:
+            except (divides.RecordError, loop_gain.LoopError) as error:
                 raise divider_runs.RunError(f"{point_name(fin, vin)}: {error}") from None
             figures.update(corner=corner, trim_code=code, fin=fin, vin=vin,
                            drive_phase=drive_phase)

@@ -87,7 +87,7 @@ def divides_at(folder, name, header, netlist, params):
     record = simulate(folder, name, header, netlist, params)
     try:
         time, vin, vout = divides.read_record(record)
-        result = divides.measure(time, vin, vout, 8e-9, 32)
+        result = divides.measure(time, vin, vout, divides.WINDOW_START, divides.WINDOW_PERIODS)
     except divides.RecordError as error:
         raise RunError(f"{record}: {error}") from None
     return bool(result["divides"]), result

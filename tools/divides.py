@@ -12,6 +12,10 @@ PERIOD_LIMIT_PCT = 1.0
 DRIFT_LIMIT_PCT = 2.0
 SWING_LIMIT_MV = 100.0
 
+# window of the divide bench
+WINDOW_START = 8e-9
+WINDOW_PERIODS = 32
+
 # Crossings are taken only after the signal has been this share of its
 # peak-to-peak below the level, so ripple near the level is not counted twice.
 HYSTERESIS = 0.1
@@ -173,9 +177,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", nargs="?",
                         help="wrdata file of time, vin, vout (default $SIGNOFF_DIR/divide.dat)")
-    parser.add_argument("--start", type=seconds, default=8e-9,
+    parser.add_argument("--start", type=seconds, default=WINDOW_START,
                         help="window start, seconds with an optional suffix (default 8n)")
-    parser.add_argument("--periods", type=int, default=32,
+    parser.add_argument("--periods", type=int, default=WINDOW_PERIODS,
                         help="output periods in the window (default 32)")
     options = parser.parse_args(argv)
 

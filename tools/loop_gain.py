@@ -1,27 +1,26 @@
 #!/usr/bin/env python3
-"""Complex loop gains of the divider from open_loop records, and the division margin.
+"""Complex loop gains of the divider from open_loop records.
 
 Every record holds fb and out of the loop opened at fb, with fb driven by one
 tone at an odd harmonic of fout that is locked to the VCO. A tone at harmonic
 j of fout at fb gives out at harmonic k as Y = a V + b conj(V): a is the
 direct path, b the conjugating one. Two records at the same harmonic and
-two drive phases give both.
-
-The loop closes with fb = out. With the tones above fout closed through the
-loop (a real linear system, since they hold conjugates), fout alone sees
-V1 -> p V1 + q conj(V1), and the divided mode has a steady state where
-|q| = |1 - p|. The margin is |q| / |1 - p|, and the mode grows where it
-exceeds 1. With fout and 3 fout and the main paths only it is
-|g1| / |1 - g13 g31|. The LO phase cancels in p and in |q|.
+two drive phases give both. model/loop.py closes the loop on them.
 """
 
 import argparse
 import os
+import pathlib
 import sys
 
 import numpy as np
 
 import divides
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from model.loop import (LoopError, folded, loop_matrices, margin, real_map,  # noqa: E402,F401
+                        two_tone_margin)
 
 HARMONICS = (1, 3, 5, 7)
 POINTS_PER_PERIOD = 400
@@ -50,8 +49,30 @@ def phasor(grid, signal, frequency):
     return 2.0 * np.mean(signal * np.exp(-2j * np.pi * frequency * grid))
 
 
-def phasors(time, fb, out, fout, start, periods):
-    """Record of one run, over a whole number of fout periods from start."""
+def growing_phasors(grid, signal, fout, growth):
+    """Phasors at the odd harmonics of fout of tones that grow as exp(growth (t - grid[0])).
+
+    A least-squares fit, because the growing tones are not orthogonal to the
+    steady ones (the offset and the LO's feedthrough at even harmonics)."""
+    envelope = np.exp(growth * (grid - grid[0]))
+    columns = [np.ones_like(grid)]
+    for k in range(1, max(HARMONICS) + 1):
+        turn = 2j * np.pi * k * fout * grid
+        scale = envelope if k in HARMONICS else 1.0
+        columns += [scale * np.cos(turn.imag), scale * np.sin(turn.imag)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), signal, rcond=None)
+    found = {}
+    for k in HARMONICS:
+        cosine, sine = solution[2 * k - 1], solution[2 * k]
+        found[k] = complex(cosine, -sine)
+    return found
+
+
+def phasors(time, fb, out, fout, start, periods, growth=0.0):
+    """Record of one run, over a whole number of fout periods from start.
+
+    With growth, the tones grow as exp(growth t) and the phasors are taken at
+    the start of the window."""
     if periods < 1:
         raise divides.RecordError("the window needs at least one period")
     stop = start + periods / fout
@@ -63,7 +84,12 @@ def phasors(time, fb, out, fout, start, periods):
     grid = np.linspace(start, stop, periods * POINTS_PER_PERIOD, endpoint=False)
     fb_grid = np.interp(grid, time, fb)
     out_grid = np.interp(grid, time, out)
-    at_fb = {k: phasor(grid, fb_grid, k * fout) for k in HARMONICS}
+    if growth:
+        at_fb = growing_phasors(grid, fb_grid, fout, growth)
+        at_out = growing_phasors(grid, out_grid, fout, growth)
+    else:
+        at_fb = {k: phasor(grid, fb_grid, k * fout) for k in HARMONICS}
+        at_out = {k: phasor(grid, out_grid, k * fout) for k in HARMONICS}
     harmonic = max(HARMONICS, key=lambda k: abs(at_fb[k]))
     drive = at_fb[harmonic]
     if abs(drive) == 0.0:
@@ -72,7 +98,7 @@ def phasors(time, fb, out, fout, start, periods):
     if stray:
         raise divides.RecordError(
             f"fb holds more than one tone: {harmonic} fout and {stray[0]} fout")
-    return Record(harmonic, drive, {k: phasor(grid, out_grid, k * fout) for k in HARMONICS})
+    return Record(harmonic, drive, at_out)
 
 
 def split(first, second):
@@ -117,62 +143,9 @@ def named(gains):
             "g31": gains[3, 1][0], "g33": gains[3, 3][1]}
 
 
-def loop_matrices(gains, harmonics):
-    size = len(harmonics)
-    direct = np.zeros((size, size), complex)
-    conjugate = np.zeros((size, size), complex)
-    for column, j in enumerate(harmonics):
-        for row, k in enumerate(harmonics):
-            if (j, k) not in gains:
-                raise divides.RecordError(f"no drive at {j} fout, the margin needs it")
-            direct[row, column], conjugate[row, column] = gains[j, k]
-    return direct, conjugate
-
-
-def real_map(direct, conjugate):
-    """V -> A V + B conj(V) as a real matrix on (Re V1, Im V1, Re V3, Im V3, ...)."""
-    size = len(direct)
-    real = np.zeros((2 * size, 2 * size))
-    for row in range(size):
-        for column in range(size):
-            a, b = direct[row, column], conjugate[row, column]
-            real[2 * row:2 * row + 2, 2 * column:2 * column + 2] = [
-                [a.real + b.real, -a.imag + b.imag],
-                [a.imag + b.imag, a.real - b.real]]
-    return real
-
-
-def folded(gains, harmonics=(1, 3)):
-    """(p, q): the loop seen from fout, V1 -> p V1 + q conj(V1), the other tones closed."""
-    if harmonics[0] != 1:
-        raise ValueError("fout must come first")
-    loop = real_map(*loop_matrices(gains, harmonics))
-    own, rest = loop[:2, :2], loop[2:, 2:]
-    if len(rest):
-        closed = np.eye(len(rest)) - rest
-        if np.linalg.cond(closed) > 1e12:
-            raise divides.RecordError("the loop through 3 fout and 5 fout alone is at its "
-                                      "threshold, fout can't be folded")
-        own = own + loop[:2, 2:] @ np.linalg.solve(closed, loop[2:, :2])
-    p = complex(own[0, 0] + own[1, 1], own[1, 0] - own[0, 1]) / 2
-    q = complex(own[0, 0] - own[1, 1], own[1, 0] + own[0, 1]) / 2
-    return p, q
-
-
-def margin(gains, harmonics=(1, 3)):
-    """|q| / |1 - p| of the folded loop, which has a steady divided mode where it is 1."""
-    p, q = folded(gains, harmonics)
-    distance = abs(1.0 - p)
-    return abs(q) / distance if distance > 0.0 else float("inf")
-
-
-def two_tone_margin(g1, g13, g31):
-    return abs(g1) / abs(1.0 - g13 * g31)
-
-
-def read(path, fout, start, periods):
+def read(path, fout, start, periods, growth=0.0):
     time, fb, out = divides.read_record(path)
-    return phasors(time, fb, out, fout, start, periods)
+    return phasors(time, fb, out, fout, start, periods, growth)
 
 
 def main(argv=None):
@@ -202,7 +175,7 @@ def main(argv=None):
         gains = gains_from(records)
         budget = named(gains)
         found = margin(gains, tuple(int(k) for k in options.tones.split(",")))
-    except divides.RecordError as error:
+    except (divides.RecordError, LoopError) as error:
         print(f"loop_gain: {error}", file=sys.stderr)
         return 1
 

@@ -1,0 +1,1 @@
+"""Loop-gain model of the rivdiv divider."""
