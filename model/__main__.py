@@ -36,8 +36,7 @@ EDGE_INSIDE = 5.06e9
 EDGE_OUTSIDE = 9.0e9
 EDGE_STEPS = 5
 
-CURVE_FINS = [4.2e9, 4.4e9, 4.6e9, 4.8e9, 4.88e9, 5.0e9, 5.2e9, 5.4e9, 5.6e9]
-CURVE_DRIVES = [0.04, 0.06, 0.09, 0.135, 0.2]
+CURVE_FINS = [3.6e9, 4.4e9, 4.88e9, 5.4e9, 6.2e9, 7.0e9]
 
 
 def corner_name():
@@ -132,8 +131,7 @@ def command_curve(runs):
     fins = [parameter("fin")] if "SIGNOFF_FIN" in os.environ else CURVE_FINS
     curve = []
     for fin in fins:
-        vin_min, *_ = predict.sensitivity(lambda vin, fin=fin: corner.point(fin, vin)["margin"],
-                                          CURVE_DRIVES)
+        vin_min, *_ = predict.sensitivity(lambda vin, fin=fin: corner.point(fin, vin)["margin"])
         curve.append([fin, vin_min])
         print(f"model: {fin / 1e9:.3f} GHz sensitivity {vin_min * 1e3:.1f} mV", flush=True)
     for fin, vin_min in curve:

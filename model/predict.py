@@ -67,19 +67,23 @@ def band_edge(margin_at, inside, beyond, workers=1):
     return refine(margin_at, last, outside)
 
 
-def sensitivity(margin_at, drives, workers=3):
-    """Smallest drive that divides, from drives in rising order."""
-    found = evaluate(margin_at, drives, workers)
-    passing = [index for index, value in enumerate(found) if value >= 1.0]
-    if not passing:
-        raise loop.LoopError(f"the model does not divide at {drives[-1] * 1e3:.0f} mV")
-    first = passing[0]
-    if first == 0:
-        raise loop.LoopError(f"the model divides at {drives[0] * 1e3:.0f} mV, "
-                             "the edge lies lower")
-    inside = (drives[first], found[first])
-    outside = (drives[first - 1], found[first - 1])
-    return refine(lambda vin: margin_at(vin), inside, outside, logarithmic_x=True)
+def sensitivity(margin_at, start=0.09, ratio=1.5, lowest=0.02, highest=0.45):
+    """Smallest drive that divides, stepping by ratio from start until it is bracketed."""
+    drive, found = start, margin_at(start)
+    step = 1.0 / ratio if found >= 1.0 else ratio
+    while True:
+        following = drive * step
+        if not lowest <= following <= highest:
+            side = "below" if step < 1.0 else "above"
+            raise loop.LoopError(f"the model's sensitivity lies {side} "
+                                 f"{drive * 1e3:.0f} mV, outside the search")
+        margin = margin_at(following)
+        if (margin >= 1.0) != (found >= 1.0):
+            break
+        drive, found = following, margin
+    inside, outside = ((drive, found), (following, margin)) if found >= 1.0 else \
+        ((following, margin), (drive, found))
+    return refine(margin_at, inside, outside, logarithmic_x=True)
 
 
 def bisect_edge(divides_at, inside, outside, steps):

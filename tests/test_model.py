@@ -211,17 +211,19 @@ def test_no_division_inside_fails():
         predict.band_edge(falling(4e9), 5.06e9, [6e9, 7e9])
 
 
-def test_sensitivity_found_on_log_drive():
-    # margin proportional to the drive: exactly 1 at 70 mV
-    vin_min, *_ = predict.sensitivity(lambda vin: vin / 0.07, [0.04, 0.06, 0.09, 0.135, 0.2])
-    assert vin_min == pytest.approx(0.07, rel=1e-6)
+@pytest.mark.parametrize("edge", [0.035, 0.07, 0.2])
+def test_sensitivity_found_on_log_drive(edge):
+    # margin proportional to the drive, exactly 1 at the edge, below and above the start
+    vin_min, inside, outside = predict.sensitivity(lambda vin: vin / edge)
+    assert vin_min == pytest.approx(edge, rel=1e-6)
+    assert inside[0] >= edge >= outside[0]
 
 
-def test_sensitivity_outside_the_drives_fails():
-    with pytest.raises(loop.LoopError, match="lies lower"):
-        predict.sensitivity(lambda vin: vin / 0.01, [0.04, 0.06])
-    with pytest.raises(loop.LoopError, match="does not divide"):
-        predict.sensitivity(lambda vin: vin / 0.5, [0.04, 0.06])
+def test_sensitivity_outside_the_search_fails():
+    with pytest.raises(loop.LoopError, match="lies below"):
+        predict.sensitivity(lambda vin: vin / 0.01)
+    with pytest.raises(loop.LoopError, match="lies above"):
+        predict.sensitivity(lambda vin: vin / 0.6)
 
 
 @pytest.mark.parametrize("edge", [6.1e9, 8.3e9])
