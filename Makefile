@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build deps sim test layout test-python test-logic logic-bench logic-reset signoff trim schematic-rows budget map model model-record headroom buffer open_loop tia_input $(BENCHES) clean
+.PHONY: all build deps sim test layout test-python test-logic logic-bench logic-reset signoff trim schematic-rows budget map model model-record code-sweep plots headroom buffer open_loop tia_input $(BENCHES) clean
 
 all: build
 
@@ -91,6 +91,14 @@ model: build
 # model at every corner and its sensitivity curves, into runs/model.md and runs/model_curve.csv
 model-record: build
 	$(PYTHON) -m model record
+
+# division at 90 mV and supply current against trim code at tt, into runs/code_sweep.csv
+code-sweep: build
+	$(PYTHON) tools/code_sweep.py --record
+
+# datasheet curves from the recorded runs, into doc/*.png
+plots:
+	$(PYTHON) tools/plots.py
 
 # every divide and sensitivity row on the bare schematic (no wire loads) at
 # every corner and the recorded codes, into runs/schematic_rows.txt
