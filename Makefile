@@ -88,9 +88,10 @@ budget:
 model: build
 	signoff sim signoff/rivdiv.toml model --corner $(CORNER) --samples 0 --out build/model/band_$(CORNER)
 
-# model at every corner and its sensitivity curves, into runs/model.md and runs/model_curve.csv
+# model at every corner and its sensitivity curves, into runs/model.md and
+# runs/model_curve.csv; KEEP=1 keeps the results that build/model already holds
 model-record: build
-	$(PYTHON) -m model record
+	$(PYTHON) -m model record $(if $(KEEP),--keep)
 
 # division at 90 mV and supply current against trim code at tt, into runs/code_sweep.csv
 code-sweep: build

@@ -148,17 +148,22 @@ RECORD_JOBS = 2
 RUNS_FOLDER = blocks.ROOT / "runs"
 
 
-def signoff_sim(bench, corner):
+def signoff_sim(bench, corner, keep=False):
+    """The bench's result at a corner. Away from tt signoff sim exits 1 for model_agreement,
+    which has no edge to read there, so the bench's own result file decides."""
     out = blocks.ROOT / "build" / "model" / f"{bench}_{corner}"
-    arguments = ["signoff", "sim", "signoff/rivdiv.toml", bench, "--corner", corner,
-                 "--samples", "0", "-j", "1", "--out", str(out.relative_to(blocks.ROOT))]
-    done = subprocess.run(arguments, cwd=blocks.ROOT, capture_output=True, text=True)
-    (out / "signoff_sim.log").parent.mkdir(parents=True, exist_ok=True)
-    (out / "signoff_sim.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise blocks.BlockError(f"{bench} at {corner}: signoff sim exited with "
-                                f"{done.returncode}, see {out}/signoff_sim.log")
-    found = sorted(out.rglob(f"model_{'band' if bench == 'model' else 'curve'}.json"))
+    name = f"model_{'band' if bench == 'model' else 'curve'}.json"
+    found = sorted(out.rglob(name)) if keep else []
+    if not found:
+        arguments = ["signoff", "sim", "signoff/rivdiv.toml", bench, "--corner", corner,
+                     "--samples", "0", "-j", "1", "--out", str(out.relative_to(blocks.ROOT))]
+        done = subprocess.run(arguments, cwd=blocks.ROOT, capture_output=True, text=True)
+        out.mkdir(parents=True, exist_ok=True)
+        (out / "signoff_sim.log").write_text(done.stdout + done.stderr)
+        found = sorted(out.rglob(name))
+        if not found:
+            raise blocks.BlockError(f"{bench} at {corner}: no result, signoff sim exited with "
+                                    f"{done.returncode}, see {out}/signoff_sim.log")
     if len(found) != 1:
         raise blocks.BlockError(f"{bench} at {corner}: {len(found)} results under {out}")
     result = json.loads(found[0].read_text())
@@ -202,12 +207,12 @@ def band_table(bands, state):
     return "\n".join(lines) + "\n"
 
 
-def command_record():
+def command_record(keep):
     state = budget.code_state()
     jobs = [("model", corner) for corner in budget.CORNERS]
     jobs += [("model_curve", corner) for corner in CURVE_CORNERS]
     with concurrent.futures.ThreadPoolExecutor(max_workers=RECORD_JOBS) as pool:
-        results = list(pool.map(lambda job: signoff_sim(*job), jobs))
+        results = list(pool.map(lambda job: signoff_sim(*job, keep), jobs))
     bands = results[:len(budget.CORNERS)]
     curves = dict(zip(CURVE_CORNERS, results[len(budget.CORNERS):]))
 
@@ -228,10 +233,12 @@ def command_record():
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model", description=__doc__.splitlines()[0])
     parser.add_argument("command", choices=sorted([*COMMANDS, "record"]))
+    parser.add_argument("--keep", action="store_true",
+                        help="record: keep the results that build/model already holds")
     options = parser.parse_args(argv)
     if options.command == "record":
         try:
-            return command_record()
+            return command_record(options.keep)
         except (blocks.BlockError, divider_runs.RunError) as error:
             print(f"model: {error}", file=sys.stderr)
             return 1
