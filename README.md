@@ -73,6 +73,10 @@ Other targets:
 | `make schematic-rows` | the divide and sensitivity rows on the bare schematic at every corner and the recorded codes, with the mismatch run; writes runs/schematic_rows.txt |
 | `make budget` | the loop budget (gains at fout, 3 fout and 5 fout and the division margin) at every corner, 4.70 and 5.06 GHz, 90, 200 and 300 mV, on the extracted core; writes runs/loop_budget.md. `SCHEMATIC=1` runs the schematic into runs/loop_budget_schematic.md, and `CORNER`, `FIN` or `VIN` run one point into build/budget/ |
 | `make map` | the lock map at one corner (`CORNER=tt`): the divide bench over 4.4 to 5.4 GHz in 100 MHz steps at 60, 90, 120, 200 and 300 mV, at the recorded trim code, on the extracted core (`SCHEMATIC=1` for the schematic); writes runs/lock_map_CORNER.csv and .png. `JOBS=3` caps the ngspice runs at once, `LABEL=first_cut` is added to the names, `FIN=4.7e9,4.8e9` or `VIN=0.2` runs a subset, which stays in build/map/CORNER |
+| `make model` | the loop-gain model at one corner (`CORNER=tt`): its lock band at 200 mV, and at tt also the bisected upper edge of the whole extracted rivdiv and the model's error against it |
+| `make model-record` | the model at every corner and its sensitivity curves at tt and ss_hot; writes runs/model.md and runs/model_curve.csv (`KEEP=1` keeps finished corners in build/model) |
+| `make code-sweep` | division at 90 mV over 4.1 to 6.2 GHz and supply current at every trim code, tt, extracted core; writes runs/code_sweep.csv |
+| `make plots` | the datasheet's curves in doc/ from the recorded runs |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 
 The crossing corners (slow and fast devices against the other corner of the passives and of the supply) are not in CI. `signoff run benches/crossings.toml` runs each block's shortest bench at all six of them, and runs/crossings.md records the result. The two cases that missed there on the first cut are rows of signoff/crossings.toml, which CI runs.
@@ -87,7 +91,8 @@ The crossing corners (slow and fast devices against the other corner of the pass
 | benches/ | ngspice testbenches, the shared drive, load and seed, and the recorded trim codes |
 | rtl/ | the test logic, its co-simulation wrapper and its Icarus testbenches |
 | layout/ | the core's Magic script, its extraction script and the KLayout render |
-| tools/ | the divide measurement, the sensitivity and trim searches, the loop budget, the lock map, the finger merge of the extracted core, the co-simulation build |
+| model/ | the loop-gain model: its block runs, the division condition and the band and sensitivity searches |
+| tools/ | the divide measurement, the sensitivity and trim searches, the loop budget, the lock map, the trim-code sweep, the datasheet plots, the finger merge of the extracted core, the co-simulation build |
 | tests/ | pytest tests of the measurement, own test inputs (cases/) and planted faults (faults/) |
 | signoff/ | the sign-off configurations (rivdiv.toml with every row, core.toml for the drawn core, crossings.toml for two crossing cases), the locked limits and the pending list |
 | doc/ | the design review, the datasheet and short notes on design failures |
