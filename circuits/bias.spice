@@ -33,9 +33,6 @@ Xinv_trim2_n trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 
 * Gated PMOS gate lines
 * A disabled line is held at vdd, so its mirror legs carry only leakage.
-Xgate_test_n pgate test_en pgate_test vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC, size is for settling only
-Xgate_test_p pgate test_en_b pgate_test vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC
-Xgate_test_off pgate_test test_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
 Xgate_trim0_n pgate trim0 pgate_trim0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC
 Xgate_trim0_p pgate trim0_b pgate_trim0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC
 Xgate_trim0_off pgate_trim0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic size
@@ -65,10 +62,18 @@ Xfol_bit2 fol_mid pgate_trim2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 
 Xfol_pc ib_fol pcasc fol_mid vdd sky130_fd_pr__pfet_01v8_lvt w=52 l=1 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06 $ 13 units, the largest code
 
 * Test-mode source outputs
-Xpre_p pre_mid pgate_test vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 9 units, 50 uA
-Xpre_pc ib_pre pcasc pre_mid vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 9 units
-Xc2c_p c2c_mid pgate_test vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 9 units, 50 uA
-Xc2c_pc ib_c2c pcasc c2c_mid vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 9 units
+* test_en steers these mirrors' current between the test path and a dump
+* diode instead of gating their gate line, so pgate and pcasc see no step
+* when the test path turns on. The dump costs 0.1 mA in normal mode.
+Xpre_p pre_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 9 units, 50 uA
+Xpre_pc pre_out pcasc pre_mid vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 9 units
+Xpre_on pre_out test_en ib_pre vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, under 45 mV at 50 uA, so the cascode keeps its Vsd
+Xpre_off pre_out test_en_b dump vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to Xpre_on
+Xc2c_p c2c_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 9 units, 50 uA
+Xc2c_pc c2c_out pcasc c2c_mid vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 9 units
+Xc2c_on c2c_out test_en ib_c2c vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to Xpre_on
+Xc2c_off c2c_out test_en_b dump vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to Xpre_on
+Xdump dump dump vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two 8/0.5 diode units at 100 uA, so the cascode drains stay at their test-mode level
 
 * Sink reference
 * The drop across sink_r sets the Vds of the sink mirrors below their cascodes.
@@ -110,7 +115,6 @@ Cwire_pgate pgate vss 40f
 Cwire_pcasc pcasc vss 40f
 Cwire_ngate ngate vss 20f
 Cwire_ncasc ncasc vss 20f
-Cwire_pgate_test pgate_test vss 10f
 Cwire_pgate_trim0 pgate_trim0 vss 10f
 Cwire_pgate_trim1 pgate_trim1 vss 10f
 Cwire_pgate_trim2 pgate_trim2 vss 10f
@@ -138,6 +142,9 @@ Cwire_tia_mid tia_mid vss 3f
 Cwire_fol_mid fol_mid vss 3f
 Cwire_pre_mid pre_mid vss 3f
 Cwire_c2c_mid c2c_mid vss 3f
+Cwire_pre_out pre_out vss 3f
+Cwire_c2c_out c2c_out vss 3f
+Cwire_dump dump vss 3f
 Cwire_mixp_mid mixp_mid vss 3f
 Cwire_tiap_mid tiap_mid vss 3f
 Cwire_ib_buf ib_buf vss 10f
