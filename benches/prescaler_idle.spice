@@ -18,6 +18,13 @@ Xpre vdd_pre 0 in_p in_n ib_pre pre_p pre_n prescaler
 Xc2c vdd_c2c 0 pre_p pre_n ib_c2c test_en pre_clk cml2cmos
 Cload pre_clk 0 10f
 
+* The operating point leaves every latch balanced, so the latches get a kick
+* of their own at 10 ns: 5 uA each way for 250 ps into the q nodes of the
+* first and third stages, which moves q1 by about 20 mV and q3 by about 40 mV.
+* A sound prescaler is back in its held state within a nanosecond.
+Ikick1 xpre.q1_n xpre.q1_p pwl(0 0 10n 0 10.05n 5u 10.3n 5u 10.35n -5u 10.6n -5u 10.65n 0)
+Ikick3 xpre.q3_n xpre.q3_p pwl(0 0 10n 0 10.05n 5u 10.3n 5u 10.35n -5u 10.6n -5u 10.65n 0)
+
 .control
 set num_threads=1
 tran 5p 100n 0 5p

@@ -21,12 +21,17 @@ xref_load clk_ref_a vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 * co-simulated logic sees a reset only on a falling edge of rst_n.
 vrst_n rst_n_a vss pwl(0 {vdd} 0.2n {vdd} 0.25n 0 1n 0 1.05n {vdd})
 
-* The tester waits about 140 ns after test_en before it starts a window,
-* because the prescaler's bias node takes that long to settle at ss_cold.
-* With start at 143 ns the window runs from 185 to 225 ns and done rises
-* near 265 ns.
-vstart start_a vss pwl(0 0 143n 0 143.05n {vdd})
+* The window opens on the third clk_ref edge after start, at 45 ns, when the
+* test path's bias has settled (under 30 ns after test_en at ss_cold). It
+* closes at 85 ns and done rises near 125 ns.
+vstart start_a vss pwl(0 0 3n 0 3.05n {vdd})
 vhigh high vss {vdd}
+
+* Latch kick, the same as in the prescaler_idle bench but at 35 ns, after the
+* bias has settled and before the window. With no input a sound prescaler is
+* back at rest long before counting starts.
+ikick1 xdut.xpre.q1_n xdut.xpre.q1_p pwl(0 0 35n 0 35.05n 5u 35.3n 5u 35.35n -5u 35.6n -5u 35.65n 0)
+ikick3 xdut.xpre.q3_n xdut.xpre.q3_p pwl(0 0 35n 0 35.05n 5u 35.3n 5u 35.35n -5u 35.6n -5u 35.65n 0)
 
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model bridge_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p
@@ -53,7 +58,7 @@ aresults [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 d_done d_pass]
 
 .control
 set num_threads=1
-tran 2p 275n 0 5p
+tran 2p 130n 0 5p
 
 * figures from the bits at the end
 let last = length(time) - 1
@@ -78,7 +83,7 @@ if (done_end gt 0.99) & (undefined lt 0.5)
   echo "count = $&count_end"
   echo "pass = $&pass_end"
 else
-  echo "testmode: done is still low at 275 ns, the count is not valid"
+  echo "testmode: done is still low at 130 ns, the count is not valid"
   echo "done = 0"
   echo "count = -1"
   echo "pass = 0"
