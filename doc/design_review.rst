@@ -5,7 +5,7 @@ The plan was reviewed twice before design work, by reviewers who saw only the
 requirements and the plan and worked concrete cases through it. Each finding
 below has the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it now. R1 to R10 come from the first review, S1
-to S4 from the second. D1 to D12 were found during the design and are kept
+to S4 from the second. D1 to D15 were found during the design and are kept
 here in the same form. V1 to V9 come from the review of the changed loop:
 after the first cut missed at ff_cold, the changed loop plan was given, with
 the specification alone, to one reviewer who had no part in it and ran no
@@ -64,8 +64,8 @@ and say whether they are from the schematic or the extracted core.
    * - R9
      - A 100 ns testmode run could not reach done.
      - blocks test_count and test_pass
-     - testmode prints done and fails count and pass when done is low at the end. The run is now 275 ns (see D4).
-     - testmode at every corner: done rises near 265 ns.
+     - testmode prints done and fails count and pass when done is low at the end. The run is now 130 ns (see D4 and D13).
+     - testmode at every corner: done rises near 125 ns.
    * - R10
      - With the 24 ns runs, the bisection and the model's search, CI was far over its CPU budget.
      - loses margin
@@ -109,7 +109,7 @@ and say whether they are from the schematic or the extracted core.
    * - D4
      - Test mode counted nothing: first because the co-simulated logic missed a reset that was low from time zero, then because the prescaler's bias node settles over about 100 ns at ss_cold.
      - blocks test_count
-     - The bench pulses the reset and starts the window 140 ns after test_en (doc/notes/testmode-reset-edge.rst, testmode-prescaler-bias-settling.rst). A faster bias line in the prescaler is for its next revision.
+     - The bench pulses the reset (doc/notes/testmode-reset-edge.rst). For a while it started the window 140 ns after test_en (testmode-prescaler-bias-settling.rst), until the test path's bias was made to settle in under 30 ns (D13).
      - test_count and test_pass at every corner
    * - D5
      - With the bias block in place, divide runs ended in timestep too small at their last point.
@@ -161,6 +161,21 @@ and say whether they are from the schematic or the extracted core.
      - loses margin; would block divides under small shifts
      - Gate-bias resistors shortened from 0.86 to 0.55 um (476 to about 400 ohm), which moves the return's corner from 0.9 to 1.1 GHz. On edited copies of the extracted core, 0.5 um cut the ss_cold error to 0.11% and 1.5 um made the ringing sustain. A smaller return MIM damped it too but cost ss_hot its 90 mV trim (runs/return_corner.md, doc/notes/core-lock-ringing.rst). ss_hot now trims to code 5.
      - lock maps at every corner (runs/lock_map_*.csv); divides and divides_overdrive rows
+   * - D13
+     - The test mirrors' gate line was switched onto pgate through a 1 um transmission gate with little overdrive at 0.8 V, and its charge, held at vdd while off, went into pgate at test_en. pgate jumped 40 to 47 mV, and the test path settled 235 to 397 ns after test_en, so testmode waited 140 ns and ran 275 ns, the longest runs of CI.
+     - loses CI time; a tester would wait as long
+     - The test mirrors stay on, with their gates on pgate, and test_en steers their current to the test path or to a dump diode (0.1 mA more in normal mode). The test path now settles in 14 to 29 ns, and testmode opens its window at 45 ns and ends at 130 ns. testmode and prescaler_idle kick the prescaler's latches (5 uA each way for 250 ps into q1 and q3), so both show a prescaler that returns to rest (doc/notes/prescaler-bias-settling.rst).
+     - prescaler_bias review bench at every corner (runs/prescaler_bias.txt); test_count, test_pass, test_dead_divider, prescaler_idle and prescaler_idle_mismatch
+   * - D14
+     - test_dead_divider judged only pass. On a copy with the prescaler's offset removed, testmode with no input at tt counted 10 with pass 0, so a free-running prescaler met the row.
+     - lets a broken test path through
+     - New own row test_dead_count: with no input the count must be 0, on the same runs.
+     - test_dead_count at every corner
+   * - D15
+     - The model's first seed, the phasor at fout of the whole loop's response with no input, was 0.41 mV at 4.88 GHz, tt. It asked the mode for 0.78/ns, while the divide record at 7.6 GHz shows the mode at 5 to 10 mV near 1 ns, so the bench needs about 0.4/ns.
+     - would move the model's edges inwards by several per cent
+     - The seed is taken from the loop opened at fb with the input on and the seed current at out, as the largest size at fout over one output period (doc/notes/model-seed-size.rst). Growth during the seed is still left out, so the model asks for a little more than the bench needs.
+     - model_agreement at tt; runs/model.md
    * - V1
      - The budget given to the review was made before the trim base was raised (D8), and at ff_cold the margin falls about 0.8% for each 1% of loop gain, so the plan's 1.21 at 4.70 GHz, 300 mV could be near 1.1 at the new code 0.
      - loses margin

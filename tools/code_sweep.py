@@ -20,7 +20,7 @@ import divides
 
 ROOT = divider_runs.ROOT
 CODES = list(range(8))
-FINS = [4.1e9, 4.4e9, 4.7e9, 5.0e9, 5.3e9, 5.6e9, 5.9e9, 6.2e9]
+FINS = [4.1e9, 4.4e9, 4.7e9, 5.0e9, 5.3e9, 5.6e9, 5.9e9, 6.2e9, 6.5e9, 6.8e9]
 DRIVE = 0.09
 JOBS = 3
 FIELDS = ["code", "fin_ghz", "vin_mv", "divides", "swing_mv", "ivdd_ma"]
@@ -84,6 +84,9 @@ def command():
         found = band(rows, code)
         text = "none" if found is None else f"{found[0]:.2f} to {found[1]:.2f} GHz"
         print(f"code_sweep: code {code} divides {text}")
+    for code in CODES:
+        currents = [row["ivdd_ma"] for row in rows if row["code"] == code]
+        print(f"ivdd_ma_code{code} = {sum(currents) / len(currents):.4g}")
     return 0
 
 

@@ -14,6 +14,6 @@ Starting 60 ns later still gave a count of 3, since the node was only at
 (0.71 V peak-to-peak against 0.88 V later). The node settles with a time
 constant near 40 ns. The logic is now started at 143 ns, as a tester would
 wait after test_en before it counts: window from 185 to 225 ns, done near
-265 ns. The run is 275 ns instead of 150 ns. A faster bias line for the prescaler
-(a follower on its tail gates) would shorten the wait and is left for the
-prescaler's next revision.
+265 ns. The run was 275 ns instead of 150 ns. The test path's bias was later
+made to settle in under 30 ns (prescaler-bias-settling.rst), and the window now
+opens at 45 ns.

@@ -75,7 +75,7 @@ Other targets:
 | `make map` | the lock map at one corner (`CORNER=tt`): the divide bench over 4.4 to 5.4 GHz in 100 MHz steps at 60, 90, 120, 200 and 300 mV, at the recorded trim code, on the extracted core (`SCHEMATIC=1` for the schematic); writes runs/lock_map_CORNER.csv and .png. `JOBS=3` caps the ngspice runs at once, `LABEL=first_cut` is added to the names, `FIN=4.7e9,4.8e9` or `VIN=0.2` runs a subset, which stays in build/map/CORNER |
 | `make model` | the loop-gain model at one corner (`CORNER=tt`): its lock band at 200 mV, and at tt also the bisected upper edge of the whole extracted rivdiv and the model's error against it |
 | `make model-record` | the model at every corner and its sensitivity curves at tt and ss_hot; writes runs/model.md and runs/model_curve.csv (`KEEP=1` keeps finished corners in build/model) |
-| `make code-sweep` | division at 90 mV over 4.1 to 6.2 GHz and supply current at every trim code, tt, extracted core; writes runs/code_sweep.csv |
+| `make code-sweep` | division at 90 mV over 4.1 to 6.8 GHz and supply current at every trim code, tt, extracted core; writes runs/code_sweep.csv |
 | `make plots` | the datasheet's curves in doc/ from the recorded runs |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 
