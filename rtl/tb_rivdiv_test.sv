@@ -173,6 +173,16 @@ module tb_rivdiv_test;
                     tol, got, got_pass));
   endtask
 
+  // second start edge gap reference periods after the first
+  task automatic restart_case(input logic [1:0] sel, input int gap, input int true_count,
+                              input string label);
+    window_sel = sel;
+    @(negedge clk_ref) start = 1'b1;
+    @(negedge clk_ref) start = 1'b0;
+    repeat (gap - 2) @(negedge clk_ref);
+    tolerance_case(sel, true_count, 0, true_count, label);
+  endtask
+
   // dead clk_pre straight after a passing window, no reset in between
   task automatic dead_after_pass(input bit level);
     int got;
@@ -197,6 +207,7 @@ module tb_rivdiv_test;
   bit  got_pass;
   bit  finished;
   real fin_ghz [5] = '{4.4, 4.7, 4.88, 5.06, 5.3};
+  int  long_gaps [5] = '{2, 33, 64, 65, 66};
 
   initial begin
     // reset and first window with a live clock
@@ -285,7 +296,7 @@ module tb_rivdiv_test;
     repeat (3) @(negedge clk_ref);
     tolerance_case(2'd0, 5, 0, 5, "window after reset");
 
-    // A second start edge at every point of a window restarts it cleanly.
+    // A second start edge from the result on starts a clean window.
     for (int delay = 0; delay < 12; delay++) begin
       window_sel = 2'd0;
       expected = 16'd5;
@@ -296,6 +307,15 @@ module tb_rivdiv_test;
       repeat (2) @(negedge clk_ref);
       tolerance_case(2'd0, 5, 0, 5, $sformatf("restart after %0d periods", delay));
     end
+
+    // Restarts while the gate is open or the count settles. The second edge
+    // reaches the sequencer in the last open period for a gap of 2 and in the
+    // settle period for 3 (two periods), or 64 and 65 (64 periods).
+    for (int gap = 2; gap < 6; gap++)
+      restart_case(2'd0, gap, 5, $sformatf("restart %0d periods after start", gap));
+    foreach (long_gaps[n])
+      restart_case(2'd1, long_gaps[n], 160,
+                   $sformatf("restart %0d periods into 64", long_gaps[n]));
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
