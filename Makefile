@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build deps sim test layout test-python test-logic logic-bench logic-reset signoff trim schematic-rows budget map headroom buffer open_loop tia_input $(BENCHES) clean
+.PHONY: all build deps sim test layout test-python test-logic logic-bench logic-reset flow flow-bench signoff trim schematic-rows budget map headroom buffer open_loop tia_input $(BENCHES) clean
 
 all: build
 
@@ -59,6 +59,20 @@ logic-reset:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/tb_rivdiv_test_reset rtl/rivdiv_test.sv rtl/tb_rivdiv_test_reset.sv
 	vvp -n build/rtl/tb_rivdiv_test_reset
+
+# Test logic through OpenROAD-flow-scripts into build/flow, rerun from scratch
+# when an input is newer than its results. flow-bench prints its violations and
+# slack at the slow and fast corners.
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_RESULTS := build/flow/results/sky130hd/rivdiv_test/base
+
+flow: $(FLOW_RESULTS)/6_final.spef
+
+$(FLOW_RESULTS)/6_final.spef: rtl/rivdiv_test.sv flow/config.mk flow/constraint.sdc flow/run.sh
+	FLOW_HOME=$(FLOW_HOME) sh flow/run.sh
+
+flow-bench: flow
+	FLOW_HOME=$(FLOW_HOME) $(PYTHON) tools/flow_figures.py
 
 # one bench at one corner, for example: make quiet CORNER=ss_cold
 $(BENCHES): build
