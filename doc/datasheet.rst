@@ -72,12 +72,14 @@ Production test
 ---------------
 
 With test_en high the prescaler divides the LO by 16, so pre_clk runs at
-fin/32. The tester asserts test_en and waits for the prescaler's bias to
-settle (WAIT_NS, at every corner), then gives ``start`` a rising edge. The
-window opens on the third clk_ref edge after it and lasts N reference
-periods, and ``done`` rises N + 2 periods after the window opens. The count
-is then valid, and ``pass`` is high when it is within ``tolerance`` of
-``expected``.
+fin/32. The test path's bias settles within 30 ns of test_en at every corner
+(runs/prescaler_bias.txt), so the tester may give ``start`` its rising edge
+right after test_en. The window opens on the third clk_ref edge after it,
+which is after the bias has settled, and lasts N reference periods. ``done``
+rises N + 2 periods after the window opens. The count is then valid, and
+``pass`` is high when it is within ``tolerance`` of ``expected``. In the
+testmode bench test_en rises at 1 ns and start at 3 ns, the window runs from
+45 to 85 ns, and done rises near 125 ns.
 
 The expected count is fin x N x 20 ns / 32:
 
