@@ -102,12 +102,156 @@ the VCO's frequency error and the reference's.
 Results
 -------
 
-RESULTS_TABLE
+Each figure below is the worst over the four corners unless a corner is
+named, at the recorded trim codes. Transistor figures are on the extracted
+core with the other blocks from their schematics, from ``signoff run
+signoff/rivdiv.toml`` in ``.ci/run`` on a clean clone of CI_COMMIT
+(runs/ci.md). Model figures are from the same run where a row reads them,
+and from ``make model-record`` (runs/model.md) otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 22 14 14
+
+   * - Quantity
+     - Limit
+     - Result
+     - Source
+     - Row
+   * - Division at 4.70, 4.88 and 5.06 GHz, 200 mV
+     - divides
+     - divides, every corner and all 48 mismatch runs
+     - extracted
+     - divides, divides_mismatch
+   * - Division at the same frequencies, 300 mV
+     - divides
+     - divides, every corner
+     - extracted
+     - divides_overdrive
+   * - Sensitivity at 4.88 GHz
+     - 120 mV
+     - SENS_WORST mV at ss_hot (SENS_RANGE)
+     - extracted
+     - sensitivity
+   * - Output swing into the LO buffer, 200 mV
+     - 300 mV pp
+     - SWING_WORST mV pp at ss_cold, 5.06 GHz
+     - extracted
+     - output_swing
+   * - Output with no input
+     - 20 mV pp
+     - QUIET_WORST mV pp
+     - extracted
+     - quiet_output, quiet_mismatch
+   * - Supply current, tt, test path off
+     - 16 mA
+     - SUPPLY_TT mA
+     - extracted
+     - supply_current
+   * - TIA phase margin
+     - 45 deg
+     - TIA_WORST deg
+     - extracted
+     - tia_stability
+   * - Test-mode count at 4.88 GHz, two periods
+     - 5 to 7
+     - COUNT_RANGE, pass at every corner
+     - extracted, RTL in d_cosim
+     - test_count, test_pass
+   * - Test mode with no input
+     - count 0, pass low
+     - count 0, pass 0
+     - extracted, RTL in d_cosim
+     - test_dead_count, test_dead_divider
+   * - Lock band at 200 mV, tt
+     - covers 4.70 to 5.06 GHz
+     - 3.12 to 7.67 GHz
+     - model
+     - runs/model.md
+   * - Upper lock edge at 200 mV, tt
+     - within 5% of the transistors
+     - 7.67 GHz against 7.71 GHz, EDGE_ERROR%
+     - model, extracted
+     - model_agreement
+   * - Margin of the divided mode at 4.70 and 5.06 GHz, 200 mV
+     - 1 or more
+     - BAND_MARGIN at ff_cold, 4.70 GHz
+     - model
+     - model_band
+   * - Margin at 4.88 GHz, 120 mV
+     - 1 or more
+     - SENS_MARGIN at ss_hot
+     - model
+     - model_sensitivity
+   * - Routed test logic, violations
+     - 0
+     - 0
+     - routed layout
+     - flow_violations
+   * - Worst setup and hold slack, slow and fast Liberty, 5% derate
+     - 0 ns or more
+     - SETUP_SLACK ns setup, HOLD_SLACK ns hold
+     - routed layout
+     - flow_setup_slack, flow_hold_slack
+   * - Division at 4.4 and 5.3 GHz, tt (stretch)
+     - divides
+     - divides
+     - extracted
+     - wide_band
+   * - Sensitivity at 4.88 GHz (stretch)
+     - 80 mV
+     - SENS_WORST mV at ss_hot, missed
+     - extracted
+     - sensitivity_80mv
+
+The model's lock band at 200 mV is 3.12 to 7.67 GHz at tt, 2.80 to 7.30 GHz at
+ss_cold, 2.82 to 6.79 GHz at ss_hot and 3.92 to 9.65 GHz at ff_cold
+(runs/model.md). Its sensitivity at 4.88 GHz is 67.3 mV at tt and 85.6 mV at
+ss_hot (runs/model_curve.csv), against 67.9 and 85.7 mV from the bisection of
+the extracted circuit.
+
+Phase noise is not given: ngspice has no periodic noise analysis, and its
+devices are silent in transient.
 
 Curves
 ------
 
-CURVES
+The curves are made by ``make plots`` (tools/plots.py) from the recorded
+runs named under each. Each is at the recorded trim code of its corner,
+except the trim-code sweep.
+
+.. image:: sensitivity.png
+   :width: 500
+   :alt: Sensitivity against input frequency
+
+Sensitivity against input frequency at tt and ss_hot, the worst corner. The
+lines are the model (runs/model_curve.csv). The points are the smallest drive
+that divides in the extracted lock maps (runs/lock_map_tt.csv and
+runs/lock_map_ss_hot.csv, drives of 60, 90, 120, 200 and 300 mV), with a bar
+down to the largest drive below it that does not. A triangle marks a
+frequency where the map's lowest drive, 60 mV, already divides. The dashed
+line is the 120 mV limit. The lock maps were run with the divide deck at
+2 ps steps and before the test path's bias change, which moves the
+divider's bias lines by under 5 uV (runs/prescaler_bias.txt).
+
+.. image:: swing.png
+   :width: 500
+   :alt: Output swing against input frequency
+
+Output swing into the LO buffer load against input frequency, 200 mV input,
+from the extracted lock maps at every corner. The dashed line is the 300 mV
+limit.
+
+.. image:: trim_code.png
+   :width: 700
+   :alt: Division and supply current against trim code
+
+Left, the input frequencies that divide at 90 mV, the trim drive, against
+trim code at tt on the extracted core. A higher code moves the upper edge up,
+from 5.6 GHz at code 0 to 6.5 GHz at codes 6 and 7, and every code divides
+down to 4.1 GHz, the lowest frequency run. Right, the supply current with the
+test path off, averaged over those runs: 11.0 mA at code 0 to 15.4 mA at
+code 7 (runs/code_sweep.csv, ``make code-sweep``).
 
 Design notes
 ------------

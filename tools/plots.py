@@ -90,11 +90,17 @@ def sensitivity_plot():
         map_path = RUNS / f"lock_map_{corner}.csv"
         points = lowest_dividing(table(map_path), map_path)
         sources.append(map_path.name)
-        fins = [fin for fin, _, _ in points]
-        highs = [high for _, high, _ in points]
-        lows = [high - (low if low is not None else 0.0) for _, high, low in points]
-        axes.errorbar(fins, highs, yerr=[lows, [0.0] * len(highs)], fmt="o", color=colour,
-                      markersize=4, capsize=2, label=f"{corner}, extracted lock map")
+        bracketed = [(fin, high, low) for fin, high, low in points if low is not None]
+        below = [(fin, high) for fin, high, low in points if low is None]
+        if bracketed:
+            fins, highs, lows = zip(*bracketed)
+            axes.errorbar(fins, highs, yerr=[[high - low for high, low in zip(highs, lows)],
+                                             [0.0] * len(highs)],
+                          fmt="o", color=colour, markersize=4, capsize=2,
+                          label=f"{corner}, extracted lock map")
+        # the lowest drive of the map divides, so the edge lies at or below it
+        if below:
+            axes.plot(*zip(*below), "v", color=colour, markersize=5)
     axes.axhline(120, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("Input frequency (GHz)")
     axes.set_ylabel("Minimum input (mV peak diff.)")

@@ -17,28 +17,9 @@ The VCO drives the switching quad of a Gilbert mixer through a CML input buffer.
 
 ## Results
 
-The core (mixer, TIA, followers, the loop return and the gm-gate bias) is drawn in Magic, and every row below simulates its extracted netlist with capacitance (`make layout`). The bias block, input buffer, prescaler and converter are simulated from their schematics. signoff's output labels these rows "on the schematic", although each run's cells.spice holds the extracted core. Figures are from `signoff run signoff/rivdiv.toml` in `.ci/run` on a clean clone of a2aaf37 (runs/ci.md; the run of 870cbeb, with the same circuits, gave the same figures), at the recorded trim codes (0 at tt, ss_cold and ff_cold, 5 at ss_hot, from `make trim` on rivdiv with the extracted core). Corners are tt, ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C). Drives are peak differential at the 50 ohm source, swings peak-to-peak differential.
+The core (mixer, TIA, followers, the loop return and the gm-gate bias) is drawn in Magic, and every transistor row below simulates its extracted netlist with capacitance (`make layout`). The bias block, input buffer, prescaler and converter are simulated from their schematics. signoff's output labels these rows "on the schematic", although each run's cells.spice holds the extracted core. Figures are from `signoff run signoff/rivdiv.toml` in `.ci/run` on a clean clone of CI_COMMIT (runs/ci.md), at the recorded trim codes (0 at tt, ss_cold and ff_cold, 5 at ss_hot, from `make trim` on rivdiv with the extracted core). Corners are tt, ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C). Drives are peak differential at the 50 ohm source, swings peak-to-peak differential. The datasheet, doc/datasheet.rst, gives the same figures with the curves.
 
-| Row | Limit | Result, worst corner | Netlist | Status |
-|---|---|---|---|---|
-| Divides 4.88 GHz, 200 mV, tt (`function_tt`) | divides | divides | extracted core | met |
-| Divides 4.88 GHz, 200 mV, every corner (`function`) | divides | divides at all four | extracted core | met |
-| Divides 4.70, 4.88, 5.06 GHz, 200 mV (`divides`) | divides | 12 of 12 divide | extracted core | met |
-| Same, 16-sample mismatch run (`divides_mismatch`) | divides | all 48 runs divide | extracted core | met |
-| Divides 4.70, 4.88, 5.06 GHz, 300 mV (`divides_overdrive`, own row) | divides | 12 of 12 divide | extracted core | met |
-| Sensitivity at 4.88 GHz (`sensitivity`) | 120 mV or less | 85.7 mV at ss_hot (53.1 to 85.7 mV) | extracted core | met |
-| Output swing into the LO buffer (`output_swing`) | 300 mV pp or more | 547 mV at ss_cold, 5.06 GHz | extracted core | met |
-| Output with no input (`quiet_output`, `quiet_mismatch`) | 20 mV pp or less | under 0.002 mV | extracted core | met |
-| Bias start-up from a supply ramp (`bias_startup`) | starts | starts at all four | extracted core | met |
-| Supply current, tt, test path off (`supply_current`) | 16 mA or less | 10.9 mA | extracted core | met |
-| TIA phase margin (`tia_stability`) | 45 deg or more | 88.6 deg at ss_cold, loop gain 2.0 to 2.7 at balance | extracted core | met |
-| Test-mode count at 4.88 GHz (`test_count`, `test_pass`) | 5 to 7, pass | 6 to 7 and pass at all four | extracted core | met |
-| Test mode with no input (`test_dead_divider`, own row) | pass low | pass 0 at all four | extracted core | met |
-| Prescaler with no LO (`prescaler_idle`, `prescaler_idle_mismatch`, own rows) | no edge | no edge, also in 48 mismatch runs | schematic (prescaler) | met |
-| Logic bench and reset test (`logic_bench`, `logic_reset`) | 0 failures, 0 unknown | 0 failures, 0 unknown | RTL | met |
-| Model agreement, flow rows | | not built | | pending |
-| Stretch: 4.4 and 5.3 GHz at tt (`wide_band`) | divides | divides | extracted core | met |
-| Stretch: sensitivity 80 mV (`sensitivity_80mv`) | 80 mV or less | 85.7 mV at ss_hot | extracted core | missed |
+RESULTS_TABLE
 
 The drawn core (`signoff run signoff/core.toml`) has no DRC error, matches LVS, and divides 4.88 GHz on its own bench at every corner (`core_divide`). At the crossing corner ff, 85 C, 1.71 V the prescaler stays still with no LO and the TIA has its phase margin (signoff/crossings.toml).
 
