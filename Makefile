@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build deps sim test layout test-python test-logic logic-bench logic-reset flow flow-bench signoff trim schematic-rows budget map model model-record code-sweep plots headroom buffer open_loop tia_input $(BENCHES) clean
+.PHONY: all build deps sim test layout test-python test-logic logic-bench logic-figure logic-reset flow flow-bench signoff trim schematic-rows budget map model model-record code-sweep plots headroom buffer open_loop tia_input $(BENCHES) clean
 
 all: build
 
@@ -53,7 +53,11 @@ test-logic: logic-bench logic-reset
 logic-bench:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/tb_rivdiv_test rtl/rivdiv_test.sv rtl/tb_rivdiv_test.sv
-	vvp -n build/rtl/tb_rivdiv_test
+	vvp -n build/rtl/tb_rivdiv_test $(LOGIC_ARGS)
+
+# the logic row's bench: the failures as a figure, exit 0 when the bench ran
+logic-figure:
+	$(MAKE) -s logic-bench LOGIC_ARGS=+figure
 
 logic-reset:
 	mkdir -p build/rtl

@@ -81,16 +81,18 @@ rises N + 2 periods after the window opens. The count is then valid, and
 testmode bench test_en rises at 1 ns and start at 3 ns, the window runs from
 45 to 85 ns, and done rises near 125 ns.
 
-The expected count is fin x N x 20 ns / 32:
+The expected count is fin x N x 20 ns / 32, and the tolerance must cover
+one count of quantisation plus the frequency error of the VCO and of the
+reference:
 
-========== ============ ======================= =================
-window_sel Window       Expected at 4.88 GHz    Suggested tolerance
-========== ============ ======================= =================
-0          2 periods    6.1                     1
-1          64 periods   195.2                   2
-2          1024 periods 3123.2                  8
-3          16384 periods 49971.2                100
-========== ============ ======================= =================
+========== ============= ==================== ===================
+window_sel Window        Expected at 4.88 GHz Counts per 1% of fin
+========== ============= ==================== ===================
+0          2 periods     6.1                  0.06
+1          64 periods    195.2                1.95
+2          1024 periods  3123.2               31.2
+3          16384 periods 49971.2              499.7
+========== ============= ==================== ===================
 
 The two-period window is the one simulated with the transistors (test_count
 and test_pass below, expected 6, tolerance 1). The counter counts rising
@@ -260,7 +262,7 @@ The division condition is set by the complex loop gain at fout and 3 fout
 together. The mixer turns a tone at fout into the conjugate at fout and a
 tone at 3 fout, and the 3 fout tone comes round the loop and mixes back
 onto fout. With g1 the gain from fout to fout, and g13 and g31 the paths
-through 3 fout, the divided mode grows where |g1| > |1 - g13 g31|, and the
+through 3 fout, the divided mode grows where \|g1\| > \|1 - g13 g31\|, and the
 LO phase cancels in g13 g31. model/loop.py keeps 5 fout as well where the
 3 fout tone's own loop is strong. The divide bench starts from a small seed
 and needs 100 mV of swing when its window opens at 8 ns, so the model asks

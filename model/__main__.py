@@ -96,11 +96,10 @@ def band(corner, runs):
 
 
 def command_band(runs):
-    name = corner_name()
     environment = divider_runs.environment()
-    corner = blocks.Corner(name, runs, budget.trim_codes()[name], environment)
+    corner = corner_runs(runs, environment)
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
-        transistors = side.submit(transistor_edge, environment) if name == "tt" else None
+        transistors = side.submit(transistor_edge, environment) if corner.corner == "tt" else None
         result = band(corner, runs)
         if transistors:
             result["transistors"] = transistors.result()
@@ -115,9 +114,13 @@ def command_band(runs):
     return result
 
 
-def command_point(runs):
+def corner_runs(runs, environment=None):
     name = corner_name()
-    corner = blocks.Corner(name, runs, budget.trim_codes()[name])
+    return blocks.Corner(name, runs, budget.trim_codes()[name], environment)
+
+
+def command_point(runs):
+    corner = corner_runs(runs)
     found = corner.point(parameter("fin"), parameter("vin"))
     print(f"margin = {found['margin']:.4g}")
     print(f"growth_per_ns = {found['growth'] / 1e9:.4g}")
@@ -126,8 +129,7 @@ def command_point(runs):
 
 
 def command_curve(runs):
-    name = corner_name()
-    corner = blocks.Corner(name, runs, budget.trim_codes()[name])
+    corner = corner_runs(runs)
     fins = [parameter("fin")] if "SIGNOFF_FIN" in os.environ else CURVE_FINS
     curve = []
     for fin in fins:
