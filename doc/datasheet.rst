@@ -107,7 +107,7 @@ Results
 Each figure below is the worst over the four corners unless a corner is
 named, at the recorded trim codes. Transistor figures are on the extracted
 core with the other blocks from their schematics, from ``signoff run
-signoff/rivdiv.toml`` in ``.ci/run`` on a clean clone of CI_COMMIT
+signoff/rivdiv.toml`` in ``.ci/run`` on a clean clone of 2cb0d48
 (runs/ci.md). Model figures are from the same run where a row reads them,
 and from ``make model-record`` (runs/model.md) otherwise.
 
@@ -132,32 +132,32 @@ and from ``make model-record`` (runs/model.md) otherwise.
      - divides_overdrive
    * - Sensitivity at 4.88 GHz
      - 120 mV
-     - SENS_WORST mV at ss_hot (SENS_RANGE)
+     - 85.7 mV at ss_hot (53.1 to 85.7 mV over the corners)
      - extracted
      - sensitivity
    * - Output swing into the LO buffer, 200 mV
      - 300 mV pp
-     - SWING_WORST mV pp at ss_cold, 5.06 GHz
+     - 546.7 mV pp at ss_cold, 5.06 GHz
      - extracted
      - output_swing
    * - Output with no input
      - 20 mV pp
-     - QUIET_WORST mV pp
+     - 0.0013 mV pp
      - extracted
      - quiet_output, quiet_mismatch
    * - Supply current, tt, test path off
      - 16 mA
-     - SUPPLY_TT mA
+     - 11.0 mA
      - extracted
      - supply_current
    * - TIA phase margin
      - 45 deg
-     - TIA_WORST deg
+     - 88.6 deg
      - extracted
      - tia_stability
    * - Test-mode count at 4.88 GHz, two periods
      - 5 to 7
-     - COUNT_RANGE, pass at every corner
+     - 6 at every corner, pass at every corner
      - extracted, RTL in d_cosim
      - test_count, test_pass
    * - Test mode with no input
@@ -172,17 +172,17 @@ and from ``make model-record`` (runs/model.md) otherwise.
      - runs/model.md
    * - Upper lock edge at 200 mV, tt
      - within 5% of the transistors
-     - 7.67 GHz against 7.71 GHz, EDGE_ERROR%
+     - 7.67 GHz against 7.71 GHz, 0.44%
      - model, extracted
      - model_agreement
    * - Margin of the divided mode at 4.70 and 5.06 GHz, 200 mV
      - 1 or more
-     - BAND_MARGIN at ff_cold, 4.70 GHz
+     - 1.81 at ff_cold, 4.70 GHz
      - model
      - model_band
    * - Margin at 4.88 GHz, 120 mV
      - 1 or more
-     - SENS_MARGIN at ss_hot
+     - 1.53 at ss_hot
      - model
      - model_sensitivity
    * - Routed test logic, violations
@@ -192,7 +192,7 @@ and from ``make model-record`` (runs/model.md) otherwise.
      - flow_violations
    * - Worst setup and hold slack, slow and fast Liberty, 5% derate
      - 0 ns or more
-     - SETUP_SLACK ns setup, HOLD_SLACK ns hold
+     - 0.153 ns setup, 0.115 ns hold
      - routed layout
      - flow_setup_slack, flow_hold_slack
    * - Division at 4.4 and 5.3 GHz, tt (stretch)
@@ -202,7 +202,7 @@ and from ``make model-record`` (runs/model.md) otherwise.
      - wide_band
    * - Sensitivity at 4.88 GHz (stretch)
      - 80 mV
-     - SENS_WORST mV at ss_hot, missed
+     - 85.7 mV at ss_hot, missed
      - extracted
      - sensitivity_80mv
 

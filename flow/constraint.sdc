@@ -5,8 +5,9 @@ set_cmd_units -time ns -capacitance pF
 # Clocks
 create_clock -name clk_ref -period 20 [get_ports clk_ref]
 
-# clk_pre is fin/32, 169 MHz at the 5.4 GHz top of the divider's lock band.
-# 5 ns (200 MHz) leaves about 15% on top of that.
+# clk_pre is fin/32: 152.5 MHz at the 4.88 GHz test frequency and 169 MHz at
+# 5.4 GHz, the top of the recorded lock maps. 5 ns (200 MHz) leaves about 15%
+# on top of that.
 create_clock -name clk_pre -period 5 [get_ports clk_pre]
 set_clock_uncertainty -setup 0.1 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]

@@ -17,11 +17,40 @@ The VCO drives the switching quad of a Gilbert mixer through a CML input buffer.
 
 ## Results
 
-The core (mixer, TIA, followers, the loop return and the gm-gate bias) is drawn in Magic, and every transistor row below simulates its extracted netlist with capacitance (`make layout`). The bias block, input buffer, prescaler and converter are simulated from their schematics. signoff's output labels these rows "on the schematic", although each run's cells.spice holds the extracted core. Figures are from `signoff run signoff/rivdiv.toml` in `.ci/run` on a clean clone of CI_COMMIT (runs/ci.md), at the recorded trim codes (0 at tt, ss_cold and ff_cold, 5 at ss_hot, from `make trim` on rivdiv with the extracted core). Corners are tt, ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C). Drives are peak differential at the 50 ohm source, swings peak-to-peak differential. The datasheet, doc/datasheet.rst, gives the same figures with the curves.
+The core (mixer, TIA, followers, the loop return and the gm-gate bias) is drawn in Magic, and every transistor row below simulates its extracted netlist with capacitance (`make layout`). The bias block, input buffer, prescaler and converter are simulated from their schematics. signoff's output labels these rows "on the schematic", although each run's cells.spice holds the extracted core. Figures are from `signoff run signoff/rivdiv.toml` in `.ci/run` on a clean clone of 2cb0d48 (runs/ci.md), at the recorded trim codes (0 at tt, ss_cold and ff_cold, 5 at ss_hot, from `make trim` on rivdiv with the extracted core). Corners are tt, ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C). Drives are peak differential at the 50 ohm source, swings peak-to-peak differential. The datasheet, doc/datasheet.rst, gives the same figures with the curves.
 
-RESULTS_TABLE
+| Row | Limit | Result, worst corner | Netlist | Status |
+|---|---|---|---|---|
+| Divides 4.88 GHz, 200 mV, tt (`function_tt`) | divides | divides | extracted core | met |
+| Divides 4.88 GHz, 200 mV, every corner (`function`) | divides | divides at all four | extracted core | met |
+| Divides 4.70, 4.88, 5.06 GHz, 200 mV (`divides`) | divides | 12 of 12 divide | extracted core | met |
+| Same, 16-sample mismatch run (`divides_mismatch`) | divides | all 48 runs divide | extracted core | met |
+| Divides 4.70, 4.88, 5.06 GHz, 300 mV (`divides_overdrive`, own row) | divides | 12 of 12 divide | extracted core | met |
+| Sensitivity at 4.88 GHz (`sensitivity`) | 120 mV or less | 85.7 mV at ss_hot (53.1 to 85.7 mV) | extracted core | met |
+| Output swing into the LO buffer (`output_swing`) | 300 mV pp or more | 546.7 mV at ss_cold, 5.06 GHz | extracted core | met |
+| Output with no input (`quiet_output`, `quiet_mismatch`) | 20 mV pp or less | 0.0013 mV | extracted core | met |
+| Bias start-up from a supply ramp (`bias_startup`) | starts | starts at all four | extracted core | met |
+| Supply current, tt, test path off (`supply_current`) | 16 mA or less | 11.0 mA | extracted core | met |
+| TIA phase margin (`tia_stability`) | 45 deg or more | 88.6 deg at ss_cold | extracted core | met |
+| Test-mode count at 4.88 GHz (`test_count`, `test_pass`) | 5 to 7, pass | 6 and pass at all four | extracted core, RTL in d_cosim | met |
+| Test mode with no input (`test_dead_divider`, `test_dead_count`, own rows) | pass low, count 0 | pass 0 and count 0 at all four | extracted core, RTL in d_cosim | met |
+| Prescaler with no LO (`prescaler_idle`, `prescaler_idle_mismatch`, own rows) | no edge | no edge, also in 48 mismatch runs | schematic (prescaler) | met |
+| Model's upper lock edge at 200 mV against the transistors, tt (`model_agreement`) | within 5% | 7.673 GHz against 7.707 GHz, 0.44% | model, extracted core | met |
+| Model's margin at 4.70 and 5.06 GHz, 200 mV (`model_band`, own row) | 1 or more | 1.81 at ff_cold, 4.70 GHz | model | met |
+| Model's margin at 4.88 GHz, 120 mV (`model_sensitivity`, own row) | 1 or more | 1.53 at ss_hot | model | met |
+| Logic bench and reset test (`logic_bench`, `logic_reset`) | 0 failures, 0 unknown | 0 failures, 0 unknown | RTL | met |
+| Routed test logic, violations (`flow_violations`) | 0 | 0 | routed layout | met |
+| Worst setup and hold slack, slow and fast Liberty, 5% derate (`flow_setup_slack`, `flow_hold_slack`) | 0 ns or more | 0.153 ns setup (slow), 0.115 ns hold (fast) | routed layout | met |
+| Stretch: 4.4 and 5.3 GHz at tt (`wide_band`) | divides | divides | extracted core | met |
+| Stretch: sensitivity 80 mV (`sensitivity_80mv`) | 80 mV or less | 85.7 mV at ss_hot | extracted core | missed |
+
+The model's margins are those of the divided mode at the growth rate that the divide bench needs (model/blocks.py). The four planted faults are caught in the same run: a stuck bias start-up (`bias_startup`), input-buffer loads written a tenth of their length (`model_sensitivity`), a restart that keeps the old count in the test logic (`logic_bench`), and crossed quad drains in the core's layout (LVS, signoff/core.toml).
 
 The drawn core (`signoff run signoff/core.toml`) has no DRC error, matches LVS, and divides 4.88 GHz on its own bench at every corner (`core_divide`). At the crossing corner ff, 85 C, 1.71 V the prescaler stays still with no LO and the TIA has its phase margin (signoff/crossings.toml).
+
+The loop-gain model (model/) takes the loop's complex gains between fout, 3 fout and 5 fout from runs of the extracted core opened at fb, with the input buffer driving the quad, at the corner that is being judged. The drive at fb grows at the rate that the divide bench needs, ln(100 mV / seed) over the 7 ns from the seed to the bench's window, so a margin above 1 means that the divided mode reaches the bench's swing in time. From these gains it finds the lock band at 200 mV and the sensitivity against input frequency. At tt its band is 3.12 to 7.67 GHz, and the whole extracted rivdiv, bisected with the divide bench, divides up to 7.71 GHz. Its sensitivity at 4.88 GHz is 67.3 mV at tt and 85.6 mV at ss_hot, against 67.9 and 85.7 mV from the transistors (runs/model.md, runs/model_curve.csv, on commit bbeda19). The divide benches run with 4 ps steps, which gave the same sensitivities and swings within 0.1% of the 2 ps runs (runs/timestep.md).
+
+The test logic goes through the kit's stock OpenROAD flow with a slow and a fast Liberty corner and a 5% derate (flow/README.rst). The flow's own `make lvs` fails as installed, so it is not run.
 
 The loop budget with its division margins is in runs/loop_budget.md (extracted, final circuits), runs/loop_budget_schematic.md (schematic, a third bled) and runs/loop_budget_first_cut.md (schematic, first cut). On the extracted core its smallest margins are 1.49 at tt, 1.82 at ss_cold, 1.06 at ss_hot and 1.73 at ff_cold, each at 90 mV, the trim's drive. The first cut's miss at ff_cold had 0.97 at 200 mV.
 
@@ -54,6 +83,7 @@ Other targets:
 | `make schematic-rows` | the divide and sensitivity rows on the bare schematic at every corner and the recorded codes, with the mismatch run; writes runs/schematic_rows.txt |
 | `make budget` | the loop budget (gains at fout, 3 fout and 5 fout and the division margin) at every corner, 4.70 and 5.06 GHz, 90, 200 and 300 mV, on the extracted core; writes runs/loop_budget.md. `SCHEMATIC=1` runs the schematic into runs/loop_budget_schematic.md, and `CORNER`, `FIN` or `VIN` run one point into build/budget/ |
 | `make map` | the lock map at one corner (`CORNER=tt`): the divide bench over 4.4 to 5.4 GHz in 100 MHz steps at 60, 90, 120, 200 and 300 mV, at the recorded trim code, on the extracted core (`SCHEMATIC=1` for the schematic); writes runs/lock_map_CORNER.csv and .png. `JOBS=3` caps the ngspice runs at once, `LABEL=first_cut` is added to the names, `FIN=4.7e9,4.8e9` or `VIN=0.2` runs a subset, which stays in build/map/CORNER |
+| `make flow` | the test logic through OpenROAD-flow-scripts into build/flow (about six minutes on two threads); `make flow-bench` adds its violations and the slack at the slow and fast corners |
 | `make model` | the loop-gain model at one corner (`CORNER=tt`): its lock band at 200 mV, and at tt also the bisected upper edge of the whole extracted rivdiv and the model's error against it |
 | `make model-record` | the model at every corner and its sensitivity curves at tt and ss_hot; writes runs/model.md and runs/model_curve.csv (`KEEP=1` keeps finished corners in build/model) |
 | `make code-sweep` | division at 90 mV over 4.1 to 6.8 GHz and supply current at every trim code, tt, extracted core; writes runs/code_sweep.csv |
@@ -72,6 +102,7 @@ The crossing corners (slow and fast devices against the other corner of the pass
 | benches/ | ngspice testbenches, the shared drive, load and seed, and the recorded trim codes |
 | rtl/ | the test logic, its co-simulation wrapper and its Icarus testbenches |
 | layout/ | the core's Magic script, its extraction script and the KLayout render |
+| flow/ | the OpenROAD flow's configuration, SDC and per-corner timing script for the test logic |
 | model/ | the loop-gain model: its block runs, the division condition and the band and sensitivity searches |
 | tools/ | the divide measurement, the sensitivity and trim searches, the loop budget, the lock map, the trim-code sweep, the datasheet plots, the finger merge of the extracted core, the co-simulation build |
 | tests/ | pytest tests of the measurement, own test inputs (cases/) and planted faults (faults/) |

@@ -13,7 +13,9 @@ Each line is one run of `.ci/run` on a fresh clone on the 8-core development mac
 | d09650b | 1443 s | rivdiv OPEN (every failure on the pending list); core PASS; crossings PASS; .ci/run exit 0. The core's own bench now takes the bias block's current bases |
 | a2aaf37 | 1731 s | rivdiv OPEN (every failure on the pending list); core PASS; crossings PASS; .ci/run exit 0. Trim on the extracted core (codes 0, 0, 5, 0) and 0.55 um gate-bias resistors |
 | 870cbeb | 1486 s | rivdiv OPEN (every failure on the pending list); core PASS; crossings PASS; .ci/run exit 0. Same circuits and figures as a2aaf37; its spec group took 1296 s against 1528 s, with nothing else running on the machine in either run |
+| fa6c39a | 1749 s | rivdiv FAIL: every row met (26 of 26, the model, flow and test_dead_count rows among them), but the planted logic fault was not counted as caught, because the logic bench ended with an error on it instead of printing its failures as a figure; core PASS; crossings PASS; .ci/run exit 1 |
+| 2cb0d48 | 1709 s | rivdiv PASS (26 of 26 rows, 3 of 3 planted faults caught); core PASS; crossings PASS; .ci/run exit 0. The logic row reads `make logic-figure`. The figures equal those of fa6c39a to the sixth digit |
 
 ## Where the time goes
 
-In the run of a2aaf37 the tests took 18 s and the build (Verilator library, Magic layout, extraction and finger merge) under a minute. signoff/core.toml (DRC, LVS, extraction, the core_divide row at four corners and the planted layout fault) took about 40 s and signoff/crossings.toml about 20 s. The rest is signoff/rivdiv.toml: its spec group took 1528 s (1370 s in the run of 76e5d22) and its planted bias fault 114 s. Most of the spec group is runs of the whole divider with the extracted core: 75 divide runs of 24 ns (the division rows, 48 of them in mismatch, the overdrive row and the stretch row), four sensitivity bisections of 8 runs each, and the eight testmode runs of 275 ns with the co-simulated logic, which are the longest. The finger merge keeps a divide run at about 1.2 times its schematic time, against 4.8 times with Magic's one device a finger. The same circuits took 1486 s in the run of 870cbeb, so the wall time varies by about 15% between runs. The slower run had 69 s to spare, so the model and flow rows still to come must bring time of their own down, most simply by a shorter testmode run once the prescaler's bias settles faster (pending prescaler_bias_settling).
+In the run of 2cb0d48 signoff/core.toml took about 40 s and signoff/crossings.toml about 20 s. signoff/rivdiv.toml's spec group took 1374 s and its three planted faults 231 s. The divide decks now step at 4 ps, which halves a divide run against 2 ps (runs/timestep.md), and testmode runs 130 ns instead of 275 ns since the test path's bias settles within 30 ns. Those savings paid for the model and the flow. The model bench at tt (block runs for its band and a bisection of the transistors' upper edge) took 445 s of wall time, the twelve model_margin runs 960 s together, and the flow 625 s on two threads, all beside the other benches on a machine loaded to 13 processes on 8 cores. The planted input-buffer fault reruns model_sensitivity at four corners, and the bias fault the quiet bench at four corners. The wall time varied by about 15% between runs of the same commit before (1486 and 1731 s), so the 30-minute aim has little to spare.
