@@ -206,11 +206,11 @@ and from ``make model-record`` (runs/model.md) otherwise.
      - extracted
      - sensitivity_80mv
 
-The model's lock band at 200 mV is 3.12 to 7.67 GHz at tt, 2.80 to 7.30 GHz at
-ss_cold, 2.82 to 6.79 GHz at ss_hot and 3.92 to 9.65 GHz at ff_cold
-(runs/model.md). Its sensitivity at 4.88 GHz is 67.3 mV at tt and 85.6 mV at
-ss_hot (runs/model_curve.csv), against 67.9 and 85.7 mV from the bisection of
-the extracted circuit.
+The model's lock band at 200 mV is 3.12 to 7.67 GHz at tt, 2.80 to 7.30 GHz
+at ss_cold, 2.82 to 6.79 GHz at ss_hot and 3.92 to 9.65 GHz at ff_cold
+(runs/model.md, ``make model-record`` on commit bbeda19). Its sensitivity at
+4.88 GHz is 67.3 mV at tt and 85.6 mV at ss_hot (runs/model_curve.csv),
+against 67.9 and 85.7 mV from the bisection of the extracted circuit.
 
 Phase noise is not given: ngspice has no periodic noise analysis, and its
 devices are silent in transient.

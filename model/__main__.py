@@ -31,7 +31,7 @@ LOWER_INSIDE = 4.70e9
 LOWER_BEYOND = [4.0e9, 3.4e9, 2.8e9, 2.2e9, 1.6e9]
 
 # Bisection of the whole extracted rivdiv at 200 mV. Five steps leave a bracket
-# of 0.12 GHz, under 1% of the edge.
+# of 0.12 GHz, so its middle is within 0.8% of an edge near 7.7 GHz.
 EDGE_INSIDE = 5.06e9
 EDGE_OUTSIDE = 9.0e9
 EDGE_STEPS = 5
