@@ -16,6 +16,10 @@ Each line is one run of `.ci/run` on a fresh clone on the 8-core development mac
 | fa6c39a | 1749 s | rivdiv FAIL: every row met (26 of 26, the model, flow and test_dead_count rows among them), but the planted logic fault was not counted as caught, because the logic bench ended with an error on it instead of printing its failures as a figure; core PASS; crossings PASS; .ci/run exit 1 |
 | 2cb0d48 | 1709 s | rivdiv PASS (26 of 26 rows, 3 of 3 planted faults caught); core PASS; crossings PASS; .ci/run exit 0. The logic row reads `make logic-figure`. The figures equal those of fa6c39a to the sixth digit |
 
+## Release run
+
+`signoff run CONFIG --release` was run on the same clean clone of 2cb0d48 right after its CI run, for signoff/core.toml, signoff/crossings.toml and signoff/rivdiv.toml in turn, with an empty HOME. All three ended in SIGNOFF PASS (rivdiv: spec 26 of 26, faults 3 of 3). The stretch row sensitivity_80mv is printed as missed (85.7 mV at ss_hot against 80 mV) and gates nothing. The lock check was not applicable there, because the clone has no ../shared/lock beside it.
+
 ## Where the time goes
 
 In the run of 2cb0d48 signoff/core.toml took about 40 s and signoff/crossings.toml about 20 s. signoff/rivdiv.toml's spec group took 1374 s and its three planted faults 231 s. The divide decks now step at 4 ps, which halves a divide run against 2 ps (runs/timestep.md), and testmode runs 130 ns instead of 275 ns since the test path's bias settles within 30 ns. Those savings paid for the model and the flow. The model bench at tt (block runs for its band and a bisection of the transistors' upper edge) took 445 s of wall time, the twelve model_margin runs 960 s together, and the flow 625 s on two threads, all beside the other benches on a machine loaded to 13 processes on 8 cores. The planted input-buffer fault reruns model_sensitivity at four corners, and the bias fault the quiet bench at four corners. The wall time varied by about 15% between runs of the same commit before (1486 and 1731 s), so the 30-minute aim has little to spare.
