@@ -1,23 +1,11 @@
 rivdiv test-path bias settling after test_en, no VCO input
-.include $ROOT/circuits/core.spice
-.include $ROOT/circuits/rivdiv.spice
-.include $ROOT/benches/lo_load.spice
-.include $ROOT/benches/trim_codes.spice
+.include $ROOT/benches/setup.spice
 
-VSS vss 0 0
 VDD vdd 0 {vdd}
 
-* recorded trim code of this corner
-.param trim_code = {corner_index == 0 ? trim_code_tt : corner_index == 1 ? trim_code_ss_cold : corner_index == 2 ? trim_code_ss_hot : trim_code_ff_cold}
-.param trim_bit0 = {trim_code - 2*floor(trim_code/2)}
-.param trim_bit1 = {floor(trim_code/2) - 2*floor(trim_code/4)}
-.param trim_bit2 = {floor(trim_code/4)}
-VTRIM0 trim0_src 0 {vdd*trim_bit0}
-VTRIM1 trim1_src 0 {vdd*trim_bit1}
-VTRIM2 trim2_src 0 {vdd*trim_bit2}
-RTRIM0 trim0_src trim0 1k
-RTRIM1 trim1_src trim1 1k
-RTRIM2 trim2_src trim2 1k
+* no loop seed, since the VCO is off
+.param seed = 0
+.param seed_time = 0
 
 * VCO pins at their common mode through 50 ohm
 VINP vcop 0 0.9
@@ -26,9 +14,6 @@ RINP vcop in_p 50
 RINN vcon in_n 50
 
 xdut vdd vss in_p in_n out_p out_n trim0 trim1 trim2 test_en pre_clk rivdiv
-
-VLOAD vdd_load 0 {vdd}
-XLOAD vdd_load 0 out_p out_n lo_load
 CPRE pre_clk 0 10f
 
 * test_en from a tester pin, as in the testmode bench
@@ -81,6 +66,12 @@ meas tran vgm_max_move max vgm_move from=$&t_on to=$&t_end
 let pgate_move_mv = 1e3*pgate_max_move
 let vgm_move_mv = 1e3*vgm_max_move
 
+* A current still drifting at the end leaves settle_ns without meaning, so
+* it is printed as -1 then.
+if drift_pct gt 0.5
+  echo "prescaler_bias: the supply current still drifts at the end, so settle_ns is not valid"
+  let settle_ns = -1
+end
 echo "step_ma = $&step_ma"
 echo "settle_ns = $&settle_ns"
 echo "ib_pre_v = $&ib_pre_v"
@@ -88,9 +79,6 @@ echo "ib_pre_settle_ns = $&ib_pre_settle_ns"
 echo "pgate_move_mv = $&pgate_move_mv"
 echo "vgm_move_mv = $&vgm_move_mv"
 echo "drift_pct = $&drift_pct"
-if drift_pct gt 0.5
-  echo "prescaler_bias: the supply current still drifts at the end, so settle_ns is not valid"
-end
 wrdata settling.dat v(xdut.ib_pre) v(xdut.ib_c2c) v(xdut.xbias.pgate) i(VDD)
 .endc
 .end

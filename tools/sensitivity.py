@@ -7,6 +7,10 @@ import sys
 
 import divider_runs
 
+sys.path.insert(0, str(divider_runs.ROOT))
+
+from model import predict  # noqa: E402
+
 LOW_MV = 10.0
 HIGH_MV = 200.0
 STEPS = 7
@@ -18,13 +22,8 @@ def bisect(decide, low, high, steps):
     decide(value) is True when value passes. high must pass and low must
     fail; the result is the lowest passing value seen, within
     (high - low) / 2**steps of the edge."""
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        if decide(middle):
-            high = middle
-        else:
-            low = middle
-    return high
+    _, lowest_passing, _ = predict.bisect_edge(decide, high, low, steps)
+    return lowest_passing
 
 
 def main(argv=None):
