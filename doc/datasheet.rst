@@ -107,8 +107,8 @@ Results
 Each figure below is the worst over the four corners unless a corner is
 named, at the recorded trim codes. Transistor figures are on the extracted
 core with the other blocks from their schematics, from ``signoff run
-signoff/rivdiv.toml`` in ``.ci/run`` on a clean clone of 2cb0d48
-(runs/ci.md). Model figures are from the same run where a row reads them,
+signoff/rivdiv.toml`` in ``.ci/run`` on a clean clone of 3aea90d
+(runs/ci.md, the same figures as the run of 2cb0d48). Model figures are from the same run where a row reads them,
 and from ``make model-record`` (runs/model.md) otherwise.
 
 .. list-table::

@@ -17,7 +17,7 @@ The VCO drives the switching quad of a Gilbert mixer through a CML input buffer.
 
 ## Results
 
-The core (mixer, TIA, followers, the loop return and the gm-gate bias) is drawn in Magic, and every transistor row below simulates its extracted netlist with capacitance (`make layout`). The bias block, input buffer, prescaler and converter are simulated from their schematics. signoff's output labels these rows "on the schematic", although each run's cells.spice holds the extracted core. Figures are from `signoff run signoff/rivdiv.toml` in `.ci/run` on a clean clone of 2cb0d48 (runs/ci.md), at the recorded trim codes (0 at tt, ss_cold and ff_cold, 5 at ss_hot, from `make trim` on rivdiv with the extracted core). Corners are tt, ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C). Drives are peak differential at the 50 ohm source, swings peak-to-peak differential. The datasheet, doc/datasheet.rst, gives the same figures with the curves.
+The core (mixer, TIA, followers, the loop return and the gm-gate bias) is drawn in Magic, and every transistor row below simulates its extracted netlist with capacitance (`make layout`). The bias block, input buffer, prescaler and converter are simulated from their schematics. signoff's output labels these rows "on the schematic", although each run's cells.spice holds the extracted core. Figures are from `signoff run signoff/rivdiv.toml` in `.ci/run` on a clean clone of 3aea90d (runs/ci.md; the run of 2cb0d48 gave the same figures), at the recorded trim codes (0 at tt, ss_cold and ff_cold, 5 at ss_hot, from `make trim` on rivdiv with the extracted core). Corners are tt, ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C). Drives are peak differential at the 50 ohm source, swings peak-to-peak differential. The datasheet, doc/datasheet.rst, gives the same figures with the curves.
 
 | Row | Limit | Result, worst corner | Netlist | Status |
 |---|---|---|---|---|

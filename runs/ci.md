@@ -15,6 +15,7 @@ Each line is one run of `.ci/run` on a fresh clone on the 8-core development mac
 | 870cbeb | 1486 s | rivdiv OPEN (every failure on the pending list); core PASS; crossings PASS; .ci/run exit 0. Same circuits and figures as a2aaf37; its spec group took 1296 s against 1528 s, with nothing else running on the machine in either run |
 | fa6c39a | 1749 s | rivdiv FAIL: every row met (26 of 26, the model, flow and test_dead_count rows among them), but the planted logic fault was not counted as caught, because the logic bench ended with an error on it instead of printing its failures as a figure; core PASS; crossings PASS; .ci/run exit 1 |
 | 2cb0d48 | 1709 s | rivdiv PASS (26 of 26 rows, 3 of 3 planted faults caught); core PASS; crossings PASS; .ci/run exit 0. The logic row reads `make logic-figure`. The figures equal those of fa6c39a to the sixth digit |
+| 3aea90d | 1778 s | rivdiv PASS (26 of 26 rows, 3 of 3 planted faults caught); core PASS; crossings PASS; .ci/run exit 0. After a review: the prescaler_bias bench takes the shared set-up, the sensitivity search uses the model's bisection, and three notes. Every figure equals that of 2cb0d48 to within 2 parts in a million |
 
 ## Release run
 
