@@ -18,8 +18,10 @@ Rtrim0 trim0_drive trim0 1k
 Rtrim1 trim1_drive trim1 1k
 Rtrim2 trim2_drive trim2 1k
 Rtest test_drive test_en 1k
+Viq_off iq_off 0 0
 
-Xdut vdd 0 trim0 trim1 trim2 test_en ib_buf ib_mix ib_mixp ib_tia ib_tiap ib_fol ib_pre ib_c2c vgm bias
+Xdut vdd 0 trim0 trim1 trim2 test_en iq_off iq_off ib_buf ib_mix ib_mixp ib_tia ib_tiap ib_fol ib_pre ib_c2c vgm
++ ib_bufq ib_mixq ib_mixpq ib_tiaq ib_tiapq ib_folq ib_det bias
 
 * Source outputs into diode NMOS loads
 Vmeter_buf ib_buf load_buf 0

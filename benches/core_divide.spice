@@ -48,7 +48,7 @@ XVGMR vgm_tail 0 0 sky130_fd_pr__res_high_po w=1.41 l=26
 CVGM vgm 0 20f
 
 * fb joined to out and rf to tia, as in rivdiv
-xdut vdd vss lo_p lo_n vgm ib_mix ib_mixp ib_tia ib_tiap ib_fol out_p out_n out_p out_n tia_p tia_n tia_p tia_n core
+xdut vdd vss lo_p lo_n vgm ib_mix ib_mixp ib_tia ib_tiap ib_fol out_p out_n out_p out_n tia_p tia_n tia_p tia_n cpl_p cpl_n core
 
 * LO buffer replica on its own supply
 VLOAD vdd_load 0 {vdd}

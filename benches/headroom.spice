@@ -1,7 +1,7 @@
 rivdiv operating point, node levels and saturation margins
 .include $ROOT/benches/drive.spice
 
-xdut vdd 0 in_p in_n out_p out_n trim0 trim1 trim2 test_en pre_clk rivdiv
+xdut vdd 0 in_p in_n out_p out_n outq_p outq_n trim0 trim1 trim2 test_en iq_en pre_clk iq_lag rivdiv
 VTEST test_en 0 0
 CPRE pre_clk 0 10f
 

@@ -19,22 +19,30 @@ CPRE pre_clk 0 10f
 
 * rivdiv with its loop opened: the core takes fb from the drive, and a
 * second core's fb holds the out load that the loop return puts there
-XBIAS vdd 0 trim0 trim1 trim2 test_en ib_buf ib_mix ib_mixp ib_tia ib_tiap ib_fol ib_pre ib_c2c vgm bias
+XBIAS vdd 0 trim0 trim1 trim2 test_en iq_en iq_en ib_buf ib_mix ib_mixp ib_tia ib_tiap ib_fol ib_pre ib_c2c vgm
++ ib_bufq ib_mixq ib_mixpq ib_tiaq ib_tiapq ib_folq ib_det bias
 XBUF vdd 0 in_p in_n ib_buf vgm lo_p lo_n input_buffer
-XCORE vdd 0 lo_p lo_n vgm ib_mix ib_mixp ib_tia ib_tiap ib_fol fb_p fb_n out_p out_n tia_p tia_n tia_p tia_n core
-XPRE vdd 0 out_p out_n ib_pre pre_p pre_n prescaler
+XCORE vdd 0 lo_p lo_n vgm ib_mix ib_mixp ib_tia ib_tiap ib_fol fb_p fb_n out_p out_n tia_p tia_n tia_p tia_n cpl_p cpl_n core
+XPRE vdd 0 out_p out_n dout_p dout_n iq_en ib_pre pre_p pre_n prescaler
 XC2C vdd 0 pre_p pre_n ib_c2c test_en pre_clk cml2cmos
 CWVGM vgm 0 20f
 CWLOP lo_p 0 15f
 CWLON lo_n 0 15f
 
 * the dummy core has its own bias mirrors and a quiet, balanced quad
-XBIASD vdd 0 trim0 trim1 trim2 test_en dib_buf dib_mix dib_mixp dib_tia dib_tiap dib_fol dib_pre dib_c2c dvgm bias
+XBIASD vdd 0 trim0 trim1 trim2 test_en iq_en iq_en dib_buf dib_mix dib_mixp dib_tia dib_tiap dib_fol dib_pre dib_c2c dvgm
++ dib_bufq dib_mixq dib_mixpq dib_tiaq dib_tiapq dib_folq dib_det bias
 VLOD dlo 0 1.55
-XDUMMY vdd 0 dlo dlo dvgm dib_mix dib_mixp dib_tia dib_tiap dib_fol out_p out_n dout_p dout_n dtia_p dtia_n dtia_p dtia_n core
+XDUMMY vdd 0 dlo dlo dvgm dib_mix dib_mixp dib_tia dib_tiap dib_fol out_p out_n dout_p dout_n dtia_p dtia_n dtia_p dtia_n dcpl_p dcpl_n core
 RDUMMYP dib_buf 0 10k
 RDUMMYN dib_pre 0 10k
 RDUMMYC dib_c2c 0 10k
+
+* The dummy core stands in for the Q core as well: the couplings join the
+* two cores, and the detector sits on both outputs, off as in transmit.
+XCPLQ 0 out_p out_n dcpl_p dcpl_n coupling
+XCPLI 0 dout_p dout_n cpl_n cpl_p coupling
+XDET vdd 0 out_p out_n dout_p dout_n ib_det iq_en dlag q_on iq_detect
 
 * the seed is not wanted here
 .param seed = 0

@@ -16,7 +16,12 @@ Vlon lo_n 0 dc 0.7 ac 0.5 180 sin(0.7 {-vlo/4} {fout})
 Rlop lo_p in_p 100
 Rlon lo_n in_n 100
 
-Xpre vdd_pre 0 in_p in_n ib_pre pre_p pre_n prescaler
+* the Q input, not selected, at the same common mode
+Vloq loq 0 0.7
+Rloqp loq inq_p 100
+Rloqn loq inq_n 100
+
+Xpre vdd_pre 0 in_p in_n inq_p inq_n 0 ib_pre pre_p pre_n prescaler
 Xc2c vdd_c2c 0 pre_p pre_n ib_c2c test_en pre_clk cml2cmos
 Cload pre_clk 0 10f
 

@@ -14,7 +14,12 @@ Vlon lo_n 0 pwl(0 0.7 2n 0.7 2.02n 0.698 2.1n 0.698 2.12n 0.7)
 Rlop lo_p in_p 100
 Rlon lo_n in_n 100
 
-Xpre vdd_pre 0 in_p in_n ib_pre pre_p pre_n prescaler
+* the Q input, not selected, at the same common mode
+Vloq loq 0 0.7
+Rloqp loq inq_p 100
+Rloqn loq inq_n 100
+
+Xpre vdd_pre 0 in_p in_n inq_p inq_n 0 ib_pre pre_p pre_n prescaler
 Xc2c vdd_c2c 0 pre_p pre_n ib_c2c test_en pre_clk cml2cmos
 Cload pre_clk 0 10f
 

@@ -13,7 +13,7 @@ VINN vcon 0 0.9
 RINP vcop in_p 50
 RINN vcon in_n 50
 
-xdut vdd 0 in_p in_n out_p out_n trim0 trim1 trim2 test_en pre_clk rivdiv
+xdut vdd 0 in_p in_n out_p out_n outq_p outq_n trim0 trim1 trim2 test_en iq_en pre_clk iq_lag rivdiv
 
 * The bias settles about 0.5 us after the ramp, so the seed kick comes at
 * 2 us and the output is read over the 50 ns after it.

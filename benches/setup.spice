@@ -19,9 +19,19 @@ RTRIM0 trim0_src trim0 1k
 RTRIM1 trim1_src trim1 1k
 RTRIM2 trim2_src trim2 1k
 
-* LO buffer replica on its own supply, so the divider's current is read alone
+* LO buffer replicas on their own supply, so the divider's current is read alone
 VLOAD vdd_load 0 {vdd}
 XLOAD vdd_load 0 out_p out_n lo_load
+XLOADQ vdd_load 0 outq_p outq_n lo_load
+
+* Receive-mode pin from a CMOS driver: iq_start is its level at the start,
+* iq_mode its level from iq_time on. Transmit benches leave both at 0.
+.param iq_start = 0
+.param iq_mode = 0
+.param iq_time = 1n
+VIQ iq_en_src 0 pwl(0 {vdd*iq_start} {iq_time} {vdd*iq_start} {iq_time + 50p} {vdd*iq_mode})
+RIQ iq_en_src iq_en 1k
+CIQLAG iq_lag 0 10f
 
 * Loop seed. ngspice devices are silent in transient and the schematic is
 * symmetric, so every division bench gives the loop the same small
@@ -34,3 +44,10 @@ XLOAD vdd_load 0 out_p out_n lo_load
 .include $ROOT/benches/seed.spice
 BSEEDP 0 out_p i = {seed}*v(seed_wave)
 BSEEDN 0 out_n i = {-seed}*v(seed_wave)
+
+* The Q loop gets no seed of its own unless a bench sets seed_q, since it
+* normally grows from the I output through the coupling.
+.param seed_q = 0
+.param seed_q_time = 0.5n
+BSEEDQP 0 outq_p i = {seed_q}*v(seedq_wave)
+BSEEDQN 0 outq_n i = {-seed_q}*v(seedq_wave)

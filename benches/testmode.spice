@@ -3,7 +3,7 @@ Test mode, divider prescaler into the test logic over two 50 MHz periods
 * drive, supply, trim code, LO-buffer load and seed
 .include $ROOT/benches/drive.spice
 
-xdut vdd vss in_p in_n out_p out_n trim0 trim1 trim2 test_en pre_clk rivdiv
+xdut vdd vss in_p in_n out_p out_n outq_p outq_n trim0 trim1 trim2 test_en iq_en pre_clk iq_lag rivdiv
 
 * test_en from a CMOS-level tester pin
 vtest_en test_en_src vss pwl(0 0 1n 0 1.05n {vdd})

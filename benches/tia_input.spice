@@ -12,7 +12,8 @@ VTEST test_en 0 0
 .param vin = 0
 
 * mixer, TIA and followers wired by hand, gm gates biased as in the core
-XBIAS vdd 0 trim0 trim1 trim2 test_en ib_buf ib_mix ib_mixp ib_tia ib_tiap ib_fol ib_pre ib_c2c vgm bias
+XBIAS vdd 0 trim0 trim1 trim2 test_en iq_en iq_en ib_buf ib_mix ib_mixp ib_tia ib_tiap ib_fol ib_pre ib_c2c vgm
++ ib_bufq ib_mixq ib_mixpq ib_tiaq ib_tiapq ib_folq ib_det bias
 XBUF vdd 0 in_p in_n ib_buf vgm lo_p lo_n input_buffer
 XRBP vgm gm_p 0 sky130_fd_pr__res_high_po w=1.41 l=0.55
 XRBN vgm gm_n 0 sky130_fd_pr__res_high_po w=1.41 l=0.55
@@ -25,7 +26,8 @@ RC2C ib_c2c vdd 1k
 * Reference: the same gm pair, quad, tail and bleed (sizes as in the mixer),
 * with the PMOS output sources and the TIA replaced by poly loads that drop
 * the TIA loads' 0.48 V at the quad's 1 mA, into a copy of the followers.
-XBIASR vdd 0 trim0 trim1 trim2 test_en rib_buf rib_mix rib_mixp rib_tia rib_tiap rib_fol rib_pre rib_c2c rvgm bias
+XBIASR vdd 0 trim0 trim1 trim2 test_en iq_en iq_en rib_buf rib_mix rib_mixp rib_tia rib_tiap rib_fol rib_pre rib_c2c rvgm
++ rib_bufq rib_mixq rib_mixpq rib_tiaq rib_tiapq rib_folq rib_det bias
 XRRBP rvgm rgm_p 0 sky130_fd_pr__res_high_po w=1.41 l=0.55
 XRRBN rvgm rgm_n 0 sky130_fd_pr__res_high_po w=1.41 l=0.55
 XRG1 rsrc_p rgm_p rtail 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=72.5 ps=72.5

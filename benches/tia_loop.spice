@@ -12,10 +12,15 @@ RINP vcop in_p 50
 RINN vcon in_n 50
 
 * rivdiv without its test path, the TIA loop broken between tia and rf
-XBIAS vdd 0 trim0 trim1 trim2 test_en ib_buf ib_mix ib_mixp ib_tia ib_tiap ib_fol ib_pre ib_c2c vgm bias
+XBIAS vdd 0 trim0 trim1 trim2 test_en iq_en iq_en ib_buf ib_mix ib_mixp ib_tia ib_tiap ib_fol ib_pre ib_c2c vgm
++ ib_bufq ib_mixq ib_mixpq ib_tiaq ib_tiapq ib_folq ib_det bias
 XBUF vdd 0 in_p in_n ib_buf vgm lo_p lo_n input_buffer
-XCORE vdd 0 lo_p lo_n vgm ib_mix ib_mixp ib_tia ib_tiap ib_fol out_p out_n out_p out_n tia_p tia_n rf_p rf_n core
-XPRE vdd 0 out_p out_n ib_pre pre_p pre_n prescaler
+XCORE vdd 0 lo_p lo_n vgm ib_mix ib_mixp ib_tia ib_tiap ib_fol out_p out_n out_p out_n tia_p tia_n rf_p rf_n cpl_p cpl_n core
+XPRE vdd 0 out_p out_n 0 0 iq_en ib_pre pre_p pre_n prescaler
+
+* couplings as the running Q side drives them, at low impedance
+XCPLQ 0 out_p out_n 0 0 coupling
+XCPLI 0 0 0 cpl_n cpl_p coupling
 
 * differential Tian probe
 VPROBEP tia_p rf_p dc 0 ac 1

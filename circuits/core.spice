@@ -1,9 +1,10 @@
 * core: mixer, TIA and followers, with the loop return to the gm pair
-* fb and rf are loop-break ports, joined to out and tia one level up
-.subckt core vdd vss lo_p lo_n vgm ib_mix ib_mixp ib_tia ib_tiap ib_fol fb_p fb_n out_p out_n tia_p tia_n rf_p rf_n
+* fb and rf are loop-break ports, joined to out and tia one level up, and
+* cpl is the TIA input, where the other core's coupling current comes in
+.subckt core vdd vss lo_p lo_n vgm ib_mix ib_mixp ib_tia ib_tiap ib_fol fb_p fb_n out_p out_n tia_p tia_n rf_p rf_n cpl_p cpl_n
 
-XMIX vdd vss lo_p lo_n gm_p gm_n ib_mix ib_mixp mix_p mix_n mixer
-XTIA vdd vss mix_p mix_n ib_tia ib_tiap tia_p tia_n rf_p rf_n tia
+XMIX vdd vss lo_p lo_n gm_p gm_n ib_mix ib_mixp cpl_p cpl_n mixer
+XTIA vdd vss cpl_p cpl_n ib_tia ib_tiap tia_p tia_n rf_p rf_n tia
 XFOL vdd vss tia_p tia_n ib_fol out_p out_n follower
 
 * loop return, 0.29 pF against about 80 fF of gm gate

@@ -1,5 +1,5 @@
 * CML divide-by-16 test prescaler
-.subckt prescaler vdd vss in_p in_n ib_pre out_p out_n
+.subckt prescaler vdd vss in_p in_n inq_p inq_n iq_en ib_pre out_p out_n
 
 * bias diode, 50 uA
 Xmdiode ib_pre ib_pre vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit of every tail, same width bin as the tails
@@ -35,6 +35,29 @@ Cwinn in_n vss 2f
 Cwgp g_p vss 2f
 Cwgn g_n vss 2f
 
+* Q input, the load copy of the I input on outq
+Xcinqp inq_p gq_p sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5  $ as Xcinp
+Xcinqn inq_n gq_n sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5  $ as Xcinn
+Xrbiasqp bias_hi gq_p vss sky130_fd_pr__res_high_po w=0.35 l=20  $ as Xrbiasp
+Xrbiasqn bias_lo gq_n vss sky130_fd_pr__res_high_po w=0.35 l=20  $ as Xrbiasn
+Cwinqp inq_p vss 2f
+Cwinqn inq_n vss 2f
+Cwgqp gq_p vss 2f
+Cwgqn gq_n vss 2f
+
+* input select
+* iq_en hands the buffer's tail bias from the I pair to the Q pair. The tail
+* gates are switched, not their sources, so the pairs keep their headroom.
+Xmselinv_p iq_en_b iq_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ logic size
+Xmselinv_n iq_en_b iq_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ half of Xmselinv_p
+Xmseli ib_pre iq_en_b tail_i vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ passes the diode's level, carries no DC
+Xmselq ib_pre iq_en tail_q vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to Xmseli
+Xmoffi tail_i iq_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ holds the idle pair's tails off
+Xmoffq tail_q iq_en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ matched to Xmoffi
+Cwiq_en_b iq_en_b vss 2f
+Cwtail_i tail_i vss 3f
+Cwtail_q tail_q vss 3f
+
 * input buffer
 * Xrdegen and Xcdegen cut the DC gain to about half the gain at the LO, so the
 * deliberate offset and the input pair's mismatch reach the first stage with
@@ -44,12 +67,20 @@ Xrbufp vdd ck_p vss sky130_fd_pr__res_high_po w=1.41 l=7  $ 1.9 kohm, gain 2.6 a
 Xrbufn vdd ck_n vss sky130_fd_pr__res_high_po w=1.41 l=7  $ matched to Xrbufp
 Xmbufp ck_n g_p src_p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ sets most of the LO load
 Xmbufn ck_p g_n src_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matched to Xmbufp
-Xmbuftailp src_p ib_pre vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ five units, 0.25 mA
-Xmbuftailn src_n ib_pre vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ matched to Xmbuftailp
+Xmbuftailp src_p tail_i vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ five units, 0.25 mA
+Xmbuftailn src_n tail_i vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ matched to Xmbuftailp
 Xrdegen src_p src_n vss sky130_fd_pr__res_high_po w=1.41 l=5  $ 1.4 kohm, DC gain 1.4 against 2.6 at the LO
 Xcdegen src_p src_n sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 460 fF, zero near 240 MHz
 Cwsrc_p src_p vss 3f
 Cwsrc_n src_n vss 3f
+Xmbufqp ck_n gq_p srcq_p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ Q pair, as Xmbufp on the same loads
+Xmbufqn ck_p gq_n srcq_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matched to Xmbufqp
+Xmbuftailqp srcq_p tail_q vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ as Xmbuftailp
+Xmbuftailqn srcq_n tail_q vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ matched to Xmbuftailqp
+Xrdegenq srcq_p srcq_n vss sky130_fd_pr__res_high_po w=1.41 l=5  $ as Xrdegen
+Xcdegenq srcq_p srcq_n sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ as Xcdegen
+Cwsrcq_p srcq_p vss 3f
+Cwsrcq_n srcq_n vss 3f
 Cwckp ck_p vss 5f
 Cwckn ck_n vss 5f
 

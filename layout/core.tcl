@@ -891,8 +891,15 @@ foreach key [array names vias] {
     via via2 $vias($key) $y
 }
 
+# TIA inputs, ports for the coupling from the other core, at the left end
+# of their upper PMOS row's tracks
+foreach p {p n} {
+    lassign $rows(mp1,mix_$p) y h x1 x2
+    set pin(cpl_$p) [list metal2 $x1 [expr {$y - $h / 2.0}] [expr {$x1 + 0.3}] [expr {$y + $h / 2.0}]]
+}
+
 # Port labels, in the order of the subcircuit
-set ports {vdd vss lo_p lo_n vgm ib_mix ib_mixp ib_tia ib_tiap ib_fol fb_p fb_n out_p out_n tia_p tia_n rf_p rf_n}
+set ports {vdd vss lo_p lo_n vgm ib_mix ib_mixp ib_tia ib_tiap ib_fol fb_p fb_n out_p out_n tia_p tia_n rf_p rf_n cpl_p cpl_n}
 set index 1
 foreach net $ports {
     lassign $pin($net) layer x1 y1 x2 y2
@@ -905,7 +912,7 @@ foreach net $ports {
 # Inner nets named as the schematic's flattened netlist names them, so
 # that the extracted netlist reads alike
 foreach {net row track} {
-    mix_p mp1 mix_p  mix_n mp1 mix_n  gm_p gm gm_p  gm_n gm gm_n
+    gm_p gm gm_p  gm_n gm gm_n
     xmix_src_p gm src_p  xmix_src_n gm src_n  xmix_tail mt tail  xtia_tail tt tail_t
 } {
     lassign $rows($row,$track) y h x1 x2

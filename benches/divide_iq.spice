@@ -1,0 +1,29 @@
+rivdiv receive mode, I and Q at one input frequency
+.include $ROOT/benches/drive.spice
+
+xdut vdd 0 in_p in_n out_p out_n outq_p outq_n trim0 trim1 trim2 test_en iq_en pre_clk iq_lag rivdiv
+VTEST test_en 0 0
+CPRE pre_clk 0 10f
+
+* iq_en high from the start
+.param iq_start = 1
+.param iq_mode = 1
+
+.tran 4p 24n
+.save v(in_p) v(in_n) v(out_p) v(out_n) v(outq_p) v(outq_n) v(iq_lag) i(VDD)
+
+.control
+run
+let vin_diff = v(in_p) - v(in_n)
+let vout_diff = v(out_p) - v(out_n)
+let voutq_diff = v(outq_p) - v(outq_n)
+set wr_singlescale
+set wr_vecnames
+wrdata iq.dat vin_diff vout_diff voutq_diff
+meas tran ivdd avg i(VDD) from=16n to=24n
+meas tran iq_lag_v find v(iq_lag) at=24n
+let ivdd_ma = -ivdd*1000
+echo "ivdd_ma = $&ivdd_ma"
+echo "iq_lag_v = $&iq_lag_v"
+.endc
+.end
