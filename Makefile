@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build deps sim test layout test-python test-logic logic-bench logic-figure logic-reset flow flow-bench signoff trim schematic-rows budget map model model-record code-sweep plots headroom buffer open_loop tia_input $(BENCHES) clean
+.PHONY: all build deps sim test layout test-python test-logic logic-bench logic-figure logic-reset flow flow-bench signoff trim schematic-rows budget map model model-record code-sweep iq-sensitivity iq-sign iq-start plots headroom buffer open_loop tia_input $(BENCHES) clean
 
 all: build
 
@@ -114,6 +114,20 @@ model-record: build
 # division at 90 mV and supply current against trim code at tt, into runs/code_sweep.csv
 code-sweep: build
 	$(PYTHON) tools/code_sweep.py --record
+
+# receive mode at every corner, into runs/iq_sensitivity.csv (smallest drive
+# with both outputs dividing and Q lagging, 4.88 GHz), runs/iq_sign.csv (Q
+# seeded like I at eight delays, 4.88 GHz, 200 mV) and runs/iq_start.csv (I
+# seed alone, 4.70 and 5.06 GHz, 120 and 300 mV); IQ_JOBS caps the ngspice runs
+IQ_JOBS ?= 2
+iq-sensitivity: build
+	$(PYTHON) tools/iq_sweeps.py sensitivity --record --jobs $(IQ_JOBS)
+
+iq-sign: build
+	$(PYTHON) tools/iq_sweeps.py sign --record --jobs $(IQ_JOBS)
+
+iq-start: build
+	$(PYTHON) tools/iq_sweeps.py start --record --jobs $(IQ_JOBS)
 
 # datasheet curves from the recorded runs, into doc/*.png
 plots:

@@ -217,3 +217,17 @@ def test_dead_input_fails(tmp_path):
     text = "\n".join(f"{row[0]} 0.0 {row[2]}" for row in rows)
     record.write_text(HEADER + "\n" + text + "\n")
     assert_fails(run(record), "too few to give fin")
+
+
+def test_record_columns_by_label(tmp_path):
+    sys.path.insert(0, str(SCRIPT.parent))
+    import divides
+
+    record = tmp_path / "iq.dat"
+    record.write_text("time a b c\n0 1 2 3\n1e-12 4 5 6\n2e-12 7 8 9\n2e-12 7 8 9\n")
+    assert len(divides.read_record(record)) == 3
+    time, first, second, third = divides.read_record(record, ("time", "a", "b", "c"), exact=True)
+    assert list(time) == [0, 1e-12, 2e-12]
+    assert list(third) == [3, 6, 9]
+    with pytest.raises(divides.RecordError, match="4 columns, need time and a"):
+        divides.read_record(record, ("time", "a"), exact=True)

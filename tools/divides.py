@@ -42,7 +42,10 @@ def seconds(text):
     return value
 
 
-def read_record(path):
+def read_record(path, labels=("time", "vin", "vout"), exact=False):
+    """Columns of a wrdata record, one array per label.
+
+    Extra columns are ignored unless exact is set."""
     try:
         with open(path, encoding="ascii", errors="replace") as handle:
             lines = handle.read().splitlines()
@@ -70,8 +73,9 @@ def read_record(path):
             raise RecordError(f"{path}:{number}: value is not finite")
         if width is None:
             width = len(values)
-            if width < 3:
-                raise RecordError(f"{path}:{number}: {width} columns, need time, vin and vout")
+            if width < len(labels) or (exact and width != len(labels)):
+                raise RecordError(f"{path}:{number}: {width} columns, need "
+                                  f"{', '.join(labels[:-1])} and {labels[-1]}")
         elif len(values) != width:
             raise RecordError(f"{path}:{number}: {len(values)} columns, expected {width}")
         rows.append(values)
@@ -94,7 +98,7 @@ def read_record(path):
     data = data[keep]
     if len(data) < 3:
         raise RecordError(f"{path}: only {len(data)} distinct time points")
-    return data[:, 0], data[:, 1], data[:, 2]
+    return tuple(data[:, column] for column in range(len(labels)))
 
 
 def rising_crossings(time, signal, level, hysteresis):

@@ -87,6 +87,9 @@ Other targets:
 | `make model` | the loop-gain model at one corner (`CORNER=tt`): its lock band at 200 mV, and at tt also the bisected upper edge of the whole extracted rivdiv and the model's error against it |
 | `make model-record` | the model at every corner and its sensitivity curves at tt and ss_hot; writes runs/model.md and runs/model_curve.csv (`KEEP=1` keeps finished corners in build/model) |
 | `make code-sweep` | division at 90 mV over 4.1 to 6.8 GHz and supply current at every trim code, tt, extracted core; writes runs/code_sweep.csv |
+| `make iq-sensitivity` | receive mode at every corner: the smallest drive at 4.88 GHz at which both outputs divide and Q lags I, bisected as the transmit sensitivity is, with benches/divide_iq.spice; writes runs/iq_sensitivity.csv |
+| `make iq-sign` | receive-mode starts at every corner with benches/iq_start.spice, both cores seeded alike and the Q seed delayed by 0 to 7 eighths of an output period, 4.88 GHz, 200 mV; writes runs/iq_sign.csv |
+| `make iq-start` | receive-mode starts at every corner from the I seed alone, 4.70 and 5.06 GHz, 120 and 300 mV; writes runs/iq_start.csv. For all three, `IQ_JOBS=2` caps the ngspice runs at once and each corner's runs stay in build/iq/SWEEP/CORNER |
 | `make plots` | the datasheet's curves in doc/ from the recorded runs |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 
