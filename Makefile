@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build deps sim test layout test-python test-logic logic-bench logic-figure logic-reset flow flow-bench signoff trim schematic-rows budget map model model-record code-sweep iq-sensitivity iq-sign iq-start plots headroom buffer open_loop tia_input $(BENCHES) clean
+.PHONY: coupling all build deps sim test layout test-python test-logic logic-bench logic-figure logic-reset flow flow-bench signoff trim schematic-rows budget map model model-record code-sweep iq-sensitivity iq-sign iq-start plots headroom buffer open_loop tia_input $(BENCHES) clean
 
 all: build
 
@@ -128,6 +128,10 @@ iq-sign: build
 
 iq-start: build
 	$(PYTHON) tools/iq_sweeps.py start --record --jobs $(IQ_JOBS)
+
+# H and the coupling's k at every corner, AC with the VCO off, into runs/coupling.md
+coupling: build
+	$(PYTHON) tools/coupling.py
 
 # datasheet curves from the recorded runs, into doc/*.png
 plots:

@@ -75,6 +75,7 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 let done_end = v(q_done)[last]
 let pass_end = v(q_pass)[last]
+let iq_lag_end = v(iq_lag)[last] gt vdd/2
 
 * A window that has not finished gives no result. We print a count and pass
 * that fail their limits rather than whatever the outputs still hold.
@@ -82,11 +83,13 @@ if (done_end gt 0.99) & (undefined lt 0.5)
   echo "done = $&done_end"
   echo "count = $&count_end"
   echo "pass = $&pass_end"
+  echo "iq_lag = $&iq_lag_end"
 else
   echo "testmode: done is still low at 130 ns, the count is not valid"
   echo "done = 0"
   echo "count = -1"
   echo "pass = 0"
+  echo "iq_lag = 0"
 end
 .endc
 

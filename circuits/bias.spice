@@ -162,15 +162,15 @@ Xtiap_nc ib_tiap ncasc tiap_mid vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=12 ad=6.
 * Receive-mode sink outputs, steered by q_run between the Q core and a PMOS dump
 Xmixpq_n mixpq_mid ngate vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9 $ 9 units, 50 uA
 Xmixpq_nc mixpq_out ncasc mixpq_mid vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 9 units
-Xmixpq_on ib_mixpq q_run_b mixpq_out vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ passes 50 uA with under 0.1 V
-Xmixpq_off dump_qp q_run mixpq_out vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to Xmixpq_on
+Xmixpq_on ib_mixpq q_run mixpq_out vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NMOS, since the PMOS diode sits near 0.83 V at ss_cold, too low for a PMOS switch
+Xmixpq_off dump_qp q_run_b mixpq_out vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to Xmixpq_on
 Xtiapq_base tiapq_mid ngate vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.45 as=1.74 pd=11.45 ps=13.74 $ copy of Xtiap_base
 Xtiapq_bit0 tiapq_mid ngate_trim0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 unit
 Xtiapq_bit1 tiapq_mid ngate_trim1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2 units
 Xtiapq_bit2 tiapq_mid ngate_trim2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 units
 Xtiapq_nc tiapq_out ncasc tiapq_mid vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=12 ad=6.96 as=7.54 pd=51.5 ps=56.6 $ 12 units
-Xtiapq_on ib_tiapq q_run_b tiapq_out vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to Xmixpq_on
-Xtiapq_off dump_qp q_run tiapq_out vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to Xmixpq_on
+Xtiapq_on ib_tiapq q_run tiapq_out vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to Xmixpq_on
+Xtiapq_off dump_qp q_run_b tiapq_out vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to Xmixpq_on
 Xdump_qp dump_qp dump_qp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.6 l=0.5 nf=2 ad=3.65 as=3.65 pd=26.4 ps=26.4 $ two 6.3/0.5 units, the density of the core's PMOS reference diodes
 
 * Gm-gate replica
