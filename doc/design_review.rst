@@ -9,8 +9,13 @@ to S4 from the second. D1 to D15 were found during the design and are kept
 here in the same form. V1 to V9 come from the review of the changed loop:
 after the first cut missed at ff_cold, the changed loop plan was given, with
 the specification alone, to one reviewer who had no part in it and ran no
-simulation. C1 and C2 were found in the crossing runs. Figures name their run
-and say whether they are from the schematic or the extracted core.
+simulation. C1 and C2 were found in the crossing runs. Q1 to Q5 come from the
+review of the receive mode, given with the specification, the plan and the
+measured figures of the transmit divider to one reviewer who had no part in
+it; the reviewer worked the cases by hand and with an idealised integration of
+two coupled Miller loops and ran no circuit simulation. D16 onwards were found
+while the receive mode was built. Figures name their run and say whether they
+are from the schematic or the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -221,3 +226,34 @@ and say whether they are from the schematic or the extracted core.
      - cosmetic
      - Swings are peak-to-peak differential and drives peak differential at the 50 ohm source, as the README states.
      - README
+   * - Q1
+     - Once both loops run, Q leading is a stable state too. In the idealised loops a pair locked with Q lagging held for 46 ns after the coupling was reversed, and starts from a seed applied alike to both cores (ff_cold, margin about 3, \|k\| 0.3; and margin 1.8, \|k\| 0.1, at two seed phases) settled with Q leading. A radio that starts the VCO with iq_en high would invert its sideband on some starts.
+     - blocks the sign, a product failure
+     - The coupling only biases the start. The Q core's tails come on only with iq_en, which the radio raises with the VCO running, so Q grows from the current that the running I output forces through the coupling. iq_detect stays on in receive mode, and when it reads Q leading or sees no Q edges it turns the Q tails off for about 10 ns and ignores its own reading until Q has grown again.
+     - iq_enable, iq_enable_divides, iq_restart, iq_restart_divides and iq_restart_seen at every corner; make iq-sign (eight relative seed phases) and make iq-start (120 and 300 mV) at every corner, runs/iq_sign.csv and runs/iq_start.csv
+   * - Q2
+     - The plan took k = y H as real for a MIM coupling, but H lags by tens of degrees at fout. At a 95 degree lag the gap between the two signs' thresholds reverses, and in the idealised loop iq_en rising after lock gave Q leading.
+     - blocks the sign at ss_hot
+     - H was simulated at every corner before the coupling was chosen (benches/coupling.spice, runs/coupling.md). On the extracted core it lags by 92 to 136 degrees at fout, more than the plan's 45 to 100, because the follower also drives the coupling networks and the detector. The coupling is a 1.3 kohm poly resistor with a 7 x 7 um MIM, which blocks DC and lets y lead by about 20 degrees. Re(j k) is then 0.14 to 0.21 at the fout of 4.70 and 5.06 GHz, with the I core's coupling crossed.
+     - iq_coupling_sign (Re(j k) at least 0.1) at every corner; iq_enable
+   * - Q3
+     - The idle Q side slows every transmit run, and the receive rows come to 110 to 190 CPU minutes, not 60, so CI would take 55 to 65 minutes.
+     - misses the CI time aim
+     - The longer sweeps (sign, start, receive sensitivity) are recorded make targets, not CI steps. ngspice runs with KLU (the same figures to six digits, a fifth less time), and the quiet and test-mode benches were shortened (runs/bench_time.md). CI's wall time and CPU minutes are recorded.
+     - runs/ci.md
+   * - Q4
+     - A die with the Q loop dead (a Q follower sink open) gives iq_lag from offsets, half of them high, and the count sees only the I output.
+     - production test escape
+     - A second prescaler first stage sits on outq as the load copy of the one on out, and iq_en moves the prescaler's tail bias from the I input pair to the Q pair, so with test_en and iq_en high the count comes from the Q output. The tester reads iq_lag once that count has passed.
+     - iq_test_count and iq_test_lag at every corner
+   * - Q5
+     - \|k\| rises above fout, and \|k\| = 0.5 at fout gave a round trip of 0.45. With no input each core's self-loop through the quad's mismatch adds to the coupling, and the pair oscillates where that self-gain reaches about 1 - \|k\|.
+     - loses margin on the quiet rows
+     - \|k\| is 0.19 to 0.23 at fout, and the round trip peaks at 0.07 to 0.10 near 1 to 1.5 GHz with the VCO off (runs/coupling.md).
+     - iq_coupling_size (\|k\| at most 0.35) and iq_coupling_round_trip (at most 0.25) at every corner; iq_quiet at every corner and iq_quiet_mismatch (16 samples at ff_cold)
+   * - D17
+     - The Q core's PMOS sources take their bias from NMOS sink mirrors, which the first cut steered with PMOS switches. The core's PMOS reference diode sits near 0.83 V at ss_cold, too little gate drive for a PMOS switch, so the sink's cascode fell to 0.12 V, the Q mixer's PMOS sources ran short and the Q TIA input sat 156 mV below the I one. Q came out 0.28 dB smaller than I with 0.33 degrees of phase error at ss_cold, 4.88 GHz (divide_iq, extracted core).
+     - loses margin on iq_amplitude_error
+     - The sink-side steering switches are NMOS, whose gates are at vdd. Every Q bias line now equals its I line to within 0.1 mV at ss_cold, and the amplitude error there is 0.009 dB (doc/notes/bias-q-sink-switch.rst).
+     - iq_amplitude_error and iq_phase_error at every corner
+
