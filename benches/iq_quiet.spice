@@ -26,6 +26,8 @@ xdut vdd 0 in_p in_n out_p out_n outq_p outq_n trim0 trim1 trim2 test_en iq_en p
 .tran 50p 50n
 .save v(out_p) v(out_n) v(outq_p) v(outq_n) v(xdut.q_on) i(VDD)
 
+.csparam vdd={vdd}
+
 .control
 run
 let vout_diff = v(out_p) - v(out_n)

@@ -22,6 +22,8 @@ BFORCEQN 0 xdut.cplq_n i = {-force/2}*v(force_env)*cos(pi*fin*time)
 .tran 4p 60n
 .save v(in_p) v(in_n) v(out_p) v(out_n) v(outq_p) v(outq_n) v(iq_lag) v(xdut.q_on)
 
+.csparam vdd={vdd}
+
 .control
 run
 let vin_diff = v(in_p) - v(in_n)

@@ -56,6 +56,8 @@ acounter [clk_pre clk_ref rst_n start sel1 sel0
 aresults [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 d_done d_pass]
 +        [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 q_done q_pass] bridge_out
 
+.csparam vdd={vdd}
+
 .control
 set num_threads=1
 tran 2p 130n 0 5p
