@@ -9,16 +9,6 @@ CPRE pre_clk 0 10f
 .param iq_start = 1
 .param iq_mode = 1
 
-* Forced start: until force_time both TIA inputs take a current at fout,
-* with Q's leading I's by 90 degrees, so both loops start in that order.
-.param force = 0
-.param force_time = 8n
-VFORCE force_env 0 pwl(0 1 {force_time} 1 {force_time + 0.5n} 0)
-BFORCEIP 0 xdut.cpl_p i = {force/2}*v(force_env)*sin(pi*fin*time)
-BFORCEIN 0 xdut.cpl_n i = {-force/2}*v(force_env)*sin(pi*fin*time)
-BFORCEQP 0 xdut.cplq_p i = {force/2}*v(force_env)*cos(pi*fin*time)
-BFORCEQN 0 xdut.cplq_n i = {-force/2}*v(force_env)*cos(pi*fin*time)
-
 .tran 4p 60n
 .save v(in_p) v(in_n) v(out_p) v(out_n) v(outq_p) v(outq_n) v(iq_lag) v(xdut.q_on)
 
