@@ -9,18 +9,22 @@ CPRE pre_clk 0 10f
 .param iq_start = 1
 .param iq_mode = 1
 
-* Forced start: until force_time a bench copy of the coupling, three times
+* Forced start: until force_time a bench copy of the coupling, six times
 * as strong and crossed the other way, joins out to the Q core's TIA input
-* through kit NMOS switches. The pair then favours Q leading, and Q grows
+* through kit PMOS switches. The pair then favours Q leading, and Q grows
 * leading from the running I output. Once the switches open, leading is a
 * stable state, and only the detector can end it.
 .param force_time = 8n
-VFORCE force_gate 0 pwl(0 {vdd} {force_time} {vdd} {force_time + 0.1n} 0)
+VFORCE force_gate 0 pwl(0 0 {force_time} 0 {force_time + 0.1n} {vdd})
 XFORCE1 0 out_p out_n force_n force_p coupling
 XFORCE2 0 out_p out_n force_n force_p coupling
 XFORCE3 0 out_p out_n force_n force_p coupling
-XSWP force_p force_gate xdut.cplq_p 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XSWN force_n force_gate xdut.cplq_n 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XFORCE4 0 out_p out_n force_n force_p coupling
+XFORCE5 0 out_p out_n force_n force_p coupling
+XFORCE6 0 out_p out_n force_n force_p coupling
+* PMOS, since the TIA input sits near 1.15 V
+XSWP force_p force_gate xdut.cplq_p vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XSWN force_n force_gate xdut.cplq_n vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
 * 80 ns, so that a restart at the slow cold corner (off about 18 ns, then
 * regrowth) is over before the last 32 output periods
