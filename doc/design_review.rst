@@ -5,7 +5,7 @@ The plan was reviewed twice before design work, by reviewers who saw only the
 requirements and the plan and worked concrete cases through it. Each finding
 below has the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it now. R1 to R10 come from the first review, S1
-to S4 from the second. D1 to D15 were found during the design and are kept
+to S4 from the second. D1 to D16 were found during the design and are kept
 here in the same form. V1 to V9 come from the review of the changed loop:
 after the first cut missed at ff_cold, the changed loop plan was given, with
 the specification alone, to one reviewer who had no part in it and ran no
@@ -176,6 +176,11 @@ and say whether they are from the schematic or the extracted core.
      - would move the model's edges inwards by several per cent
      - The seed is taken from the loop opened at fb with the input on and the seed current at out, as the largest size at fout over one output period (doc/notes/model-seed-size.rst). Growth during the seed is still left out, so the model asks for a little more than the bench needs.
      - model_agreement at tt; runs/model.md
+   * - D16
+     - A 16-sample mismatch run at ss_hot (code 5), on a draw other than those kept, did not divide 5.06 GHz at 200 mV with full swing: the lock still rang at about 0.5 GHz in the window, with 1.17% period error in one sample and 0.81% in another. CI runs mismatch only at tt. Four other draws on the extracted core all divided, the worst sample with 0.35%.
+     - blocks divides under mismatch at the upper edge
+     - The gate-bias resistors are 2.85 x 2.0 um (461 to 430 ohm at ss 85 C), which raises the return's high-pass corner by 7 to 10% at every corner. On a copy of the extracted core this cut the worst sample's error from 0.35% to 0.12%. A larger TIA low-pass damped less and cost swing, and the trim code's excess gain at 200 mV was not the cause (doc/notes/core-mismatch-ringing.rst). The trim codes stay 0, 0, 5 and 0.
+     - own rows divides_mismatch_edges_ss_hot and divides_mismatch_edges_ff_cold; runs/mismatch_ringing.md
    * - V1
      - The budget given to the review was made before the trim base was raised (D8), and at ff_cold the margin falls about 0.8% for each 1% of loop gain, so the plan's 1.21 at 4.70 GHz, 300 mV could be near 1.1 at the new code 0.
      - loses margin

@@ -26,7 +26,7 @@ set sizes {
     tia_rf     {res_high_po    w 1.41  l 5.2}
     tia_clp    {cap_mim_m3_1   w 6     l 6}
     core_cf    {cap_mim_m3_1   w 12    l 12}
-    core_rb    {res_high_po    w 1.41  l 0.55}
+    core_rb    {res_high_po    w 2.85  l 2.0}
     core_rgm   {res_high_po    w 0.35  l 10}
     core_cgm   {cap_mim_m3_1   w 20    l 20}
 }
