@@ -52,3 +52,40 @@ At 4.70 GHz and 90 mV all three resistor sizes divided at code 5 (693, 681 and 6
 ## After the change
 
 Extracted core of the drawn change (gate-bias resistors 2.85 x 2.0 um), `make layout`.
+
+| Run | Command (all `signoff sim signoff/rivdiv.toml ... -j 1`) | Before (1.41 x 0.55 um) | After (2.85 x 2.0 um) |
+|---|---|---|---|
+| new row, ss_hot, no seed | `divide --corner ss_hot --samples 16 --at fin=5.06e9` | 16 of 16, worst 0.119% (sample 11) | 16 of 16, worst 0.094% (sample 3) |
+| seed 1, ss_hot | `divide --corner ss_hot --samples 16 --seed 1 --at fin=5.06e9` | 16 of 16, worst 0.353% (sample 10001) | 16 of 16, worst 0.115% (sample 10003); sample 10001 0.079% |
+| nominal ss_hot, 5.06 GHz | same runs | 0.068% at 200 mV, 0.141% at 300 mV | 0.021% at 200 mV, 0.040% at 300 mV |
+| new row, ff_cold, no seed | `divide --corner ff_cold --samples 16 --at fin=4.70e9` | not run | 16 of 16, worst 0.0068% |
+| divides_mismatch, tt | `divide --corner tt --samples 16` | 48 of 48 (runs/ci.md) | 48 of 48, worst 0.0059% |
+
+The rows at every corner, from `signoff sim signoff/rivdiv.toml divide sensitivity --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 1`, and the model's rows from `signoff sim signoff/rivdiv.toml model_margin --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 1`. The figures before are those of the CI run of 3aea90d in README.md, which gives only the worst corner of most rows.
+
+| Row | tt | ss_cold | ss_hot | ff_cold | Before, worst |
+|---|---|---|---|---|---|
+| function, divides, divides_overdrive, wide_band | divide | divide | divide | divide | divide |
+| sensitivity (mV) | 67.9 | 54.5 | 85.7 | 57.5 | 85.7 at ss_hot (53.1 to 85.7) |
+| output_swing, smallest of 4.70 to 5.06 GHz (mV) | 842.2 | 543.1 | 965.2 | 947.2 | 546.7 at ss_cold |
+| supply_current at tt (mA) | 11.0 | | | | 11.0 |
+| model_band, 4.70 GHz, 200 mV | 3.98 | 5.10 | 3.26 | 1.76 | 1.81 at ff_cold |
+| model_band, 5.06 GHz, 200 mV | 3.89 | 3.42 | 2.57 | 2.34 | |
+| model_sensitivity, 4.88 GHz, 120 mV | 2.12 | 2.64 | 1.50 | 1.92 | 1.53 at ss_hot |
+
+The largest period error of any of these divide runs is 0.109%, at ss_cold and 5.3 GHz (wide_band). At ss_cold and 5.06 GHz, the point that rang in D12, it is 0.051%.
+
+The trim bench at each corner (`signoff sim signoff/rivdiv.toml trim --corner C --samples 0 -j 1`, the extracted search of make trim) keeps the recorded codes. make trim itself was not rerun, since the codes did not move, so runs/trim.csv still holds the search of the earlier core.
+
+| Corner | Code | Swing at 4.70 / 5.06 GHz, 90 mV, before | After |
+|---|---|---|---|
+| tt | 0 | 790 / 678 mV | 784 / 671 mV |
+| ss_cold | 0 | 541 / 461 mV | 538 / 457 mV |
+| ss_hot | 5 | 695 / 410 mV | 688 / 373 mV |
+| ff_cold | 0 | 972 / 902 mV | 962 / 894 mV |
+
+At ss_hot codes 0 to 4 still fail 5.06 GHz at 90 mV, code 4 with 76 mV of swing against 266 mV before.
+
+`signoff run signoff/core.toml -j 1` on the drawn change: DRC, LVS and the core's own bench (core_divide at every corner) pass, and the planted fault is caught. The core's area is 10339 um2.
+
+Sample 10001 on the drawn change rings at 0.55 GHz and decays at 0.42/ns (largest period error in the 2 ns bins: 0.114% from 8 ns, 0.038% from 10 ns, 0.009% from 14 ns), against 0.25/ns on the earlier core. The quiet, tia_loop, testmode and prescaler rows, the faults of signoff/rivdiv.toml, the lock maps and the loop budget were not rerun on the change.
