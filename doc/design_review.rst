@@ -179,7 +179,7 @@ and say whether they are from the schematic or the extracted core.
    * - D16
      - A 16-sample mismatch run at ss_hot (code 5), on a draw other than those kept, did not divide 5.06 GHz at 200 mV with full swing: the lock still rang at about 0.5 GHz in the window, with 1.17% period error in one sample and 0.81% in another. CI runs mismatch only at tt. Four other draws on the extracted core all divided, the worst sample with 0.35%.
      - blocks divides under mismatch at the upper edge
-     - The gate-bias resistors are 2.85 x 2.0 um (461 to 430 ohm at ss 85 C), which raises the return's high-pass corner by 7 to 10% at every corner. On a copy of the extracted core this cut the worst sample's error from 0.35% to 0.12%. A larger TIA low-pass damped less and cost swing, and the trim code's excess gain at 200 mV was not the cause (doc/notes/core-mismatch-ringing.rst). The trim codes stay 0, 0, 5 and 0.
+     - The gate-bias resistors are 2.85 x 2.0 um (461 to 430 ohm at ss 85 C), which raises the return's high-pass corner by 7 to 10% at every corner. On a copy of the extracted core this cut the worst sample's error from 0.35% to 0.12%, and on the drawn change that sample reads 0.079% and the worst of its draw 0.115% (runs/mismatch_ringing.md). A larger TIA low-pass damped less and cost swing, and the trim code's excess gain at 200 mV was not the cause (doc/notes/core-mismatch-ringing.rst). The trim codes stay 0, 0, 5 and 0.
      - own rows divides_mismatch_edges_ss_hot and divides_mismatch_edges_ff_cold; runs/mismatch_ringing.md
    * - V1
      - The budget given to the review was made before the trim base was raised (D8), and at ff_cold the margin falls about 0.8% for each 1% of loop gain, so the plan's 1.21 at 4.70 GHz, 300 mV could be near 1.1 at the new code 0.
