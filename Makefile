@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: coupling all build deps sim test layout test-python test-logic logic-bench logic-figure logic-reset flow flow-bench signoff trim schematic-rows budget map model model-record code-sweep iq-sensitivity iq-sign iq-start plots headroom buffer open_loop tia_input $(BENCHES) clean
+.PHONY: coupling iq-plot all build deps sim test layout test-python test-logic logic-bench logic-figure logic-reset flow flow-bench signoff trim schematic-rows budget map model model-record code-sweep iq-sensitivity iq-sign iq-start plots headroom buffer open_loop tia_input $(BENCHES) clean
 
 all: build
 
@@ -132,6 +132,10 @@ iq-start: build
 # H and the coupling's k at every corner, AC with the VCO off, into runs/coupling.md
 coupling: build
 	$(PYTHON) tools/coupling.py
+
+# I and Q over the last output periods of divide_iq at tt, into doc/iq_waveform.png
+iq-plot: build
+	$(PYTHON) tools/iq_plot.py
 
 # datasheet curves from the recorded runs, into doc/*.png
 plots:
