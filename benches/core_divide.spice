@@ -57,6 +57,8 @@ XLOAD vdd_load 0 out_p out_n lo_load
 * loop seed, the same pseudo-random differential current as the rivdiv benches
 .param seed = 20u
 .param seed_time = 0.5n
+* the seed file also holds the Q loop's wave, unused here
+.param seed_q_time = 0.5n
 .include $ROOT/benches/seed.spice
 BSEEDP 0 out_p i = {seed}*v(seed_wave)
 BSEEDN 0 out_n i = {-seed}*v(seed_wave)
