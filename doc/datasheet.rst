@@ -10,13 +10,20 @@ the VCO runs, so with no VCO the output stays still. A test path divides the
 LO by a further 16 and counts it against a 50 MHz tester reference, so a
 production tester can see that the divider works without a microwave probe.
 
+For the receiver a second, identical loop (the Q loop) runs beside the first
+(the I loop) with its quad on the LO crossed, and the two are coupled
+crosswise, so the Q output settles a quarter period behind the I output. In
+transmit mode (iq_en low) the Q loop and its detector are off and the I loop
+works as a single divider.
+
 .. image:: layout_core.png
    :width: 600
    :alt: Layout of the drawn core
 
 The core (mixer, TIA, followers and the loop return) is drawn in Magic and
-shown above. The input buffer, the bias block and the test path are
-simulated from their schematics.
+shown above, and both loops simulate that drawn core, extracted. The input
+buffers, the coupling networks, the detector, the bias block and the test
+path are simulated from their schematics.
 
 Pins
 ----
@@ -26,10 +33,14 @@ Pin           Dir   Description
 ============= ===== ==========================================================
 vdd, vss      in    Supply, 1.71 to 1.89 V
 in_p, in_n    in    VCO, AC-coupled on chip, 0.9 V common mode from the source
-out_p, out_n  out   Half-rate LO into the LO buffer, about 100 fF a side
+out_p, out_n  out   Half-rate LO (I) into the LO buffer, about 100 fF a side
+outq_p,       out   Q half of the LO in receive mode, 90 degrees behind out, into
+outq_n              its own LO buffer, about 100 fF a side
 trim2:0       in    Current trim of the TIA and followers, CMOS levels
 test_en       in    High turns the prescaler and converter on
+iq_en         in    High selects receive mode (Q loop and detector on), CMOS
 pre_clk       out   fin/32 at CMOS levels while test_en is high, to rivdiv_test
+iq_lag        out   High when Q lags I, valid with iq_en high, CMOS
 ============= ===== ==========================================================
 
 The test logic, ``rivdiv_test`` in sky130_fd_sc_hd, has the ports listed in
@@ -68,6 +79,45 @@ extracted circuit at each corner and writes benches/trim_codes.spice. The
 recorded codes are 0 at tt, ss_cold and ff_cold and 5 at ss_hot
 (runs/trim.csv).
 
+Receive mode
+------------
+
+The Q loop is a second input buffer and a second drawn core, with the LO
+crossed at its quad. A Miller loop locks with twice its output phase equal
+to the LO phase plus its own loop phase, so it has two states half an output
+period apart, and crossing the LO moves that pair by a quarter period. Which
+of the two Q takes is set by the coupling. A coupling network (a 1.3 kohm poly
+resistor behind a 7 x 7 um MIM) feeds each core's output into the other
+core's TIA input (pins cpl), straight from I into Q and crossed from Q into
+I. H, the path from a TIA-input current to the output, lags by 92 to 136
+degrees at fout over the corners, so a resistive coupling favours Q lagging
+(runs/coupling.md).
+
+The radio raises iq_en with the VCO running and the I loop locked. The Q
+core's tails then come on and Q grows from the current that the running I
+output forces through the coupling, lagging I. Once both loops run, Q leading
+is a stable state too, so iq_detect watches the sign. It holds two CML
+flip-flops crosswise on the two outputs, one clocked by I sampling Q and one
+clocked by Q sampling I, so both outputs carry one clock and one data input.
+When it reads Q leading, or sees no Q edges, it turns the Q core's tails off
+(8 to 18 ns over the corners) and ignores its own reading while Q grows again
+from I. iq_lag is high while both flip-flops read Q lagging.
+
+With iq_en low the Q core's tails, its buffer's tail and the detector are
+off, and the bias block steers their mirror currents into a dump, so the I
+loop's bias lines see no step when the mode changes. The dump costs about
+0.3 mA in transmit mode. The Q buffer's gates stay on the VCO in both modes,
+so the VCO's load does not change with iq_en. Every load on out is copied on
+outq: the LO-buffer replica, the detector's inputs, the coupling and a second
+prescaler input stage.
+
+.. image:: iq_waveform.png
+   :width: 500
+   :alt: I and Q outputs at tt
+
+The I and Q outputs over their last three periods in a receive-mode run at
+tt, 4.88 GHz, 200 mV, extracted core (``make iq-plot``, divide_iq).
+
 Production test
 ---------------
 
@@ -94,8 +144,15 @@ window_sel Window        Expected at 4.88 GHz Counts per 1% of fin
 3          16384 periods 49971.2              499.7
 ========== ============= ==================== ===================
 
+Receive mode is tested in a second step. With test_en and iq_en both high
+the prescaler counts the Q output instead of the I output, so the count
+shows that the Q loop divides. The tester runs the same window with the same
+expected count, and once that count has passed it reads iq_lag, which must
+be high. A die with a dead Q loop fails the count, whatever iq_lag reads.
+
 The two-period window is the one simulated with the transistors (test_count
-and test_pass below, expected 6, tolerance 1). The counter counts rising
+and test_pass below, expected 6, tolerance 1, and iq_test_count and
+iq_test_lag for the Q step). The counter counts rising
 edges, so a window catches the whole number of pre_clk periods or one more,
 and a tolerance of 1 covers it. The longer windows are exercised on the
 logic's own testbench (rtl/tb_rivdiv_test.sv). Their tolerance must cover
