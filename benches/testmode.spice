@@ -58,7 +58,10 @@ aresults [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 d_done d_pass]
 
 .control
 set num_threads=1
-tran 2p 130n 0 5p
+
+* The 10 ps step cap moves the pre_clk edges by about 1 ps against 5 ps, and
+* no pre_clk edge comes within 0.6 ns of a window edge (runs/bench_time.md).
+tran 2p 130n 0 10p
 
 * figures from the bits at the end
 let last = length(time) - 1

@@ -19,5 +19,7 @@ ss_cold   0.02 pA at 200 us
 
 The start-up is still needed, because the cold corners do not leave the zero
 state within 200 us and the warm ones take far too long. The planted fault
-``bias_startup_stuck`` relies on the 2 us reading point. A bench that reads
-tens of microseconds after the ramp will miss that fault at ss_hot and tt.
+``bias_startup_stuck`` relies on the quiet bench reading the bias within a few
+microseconds of the ramp (now at 3 us, see quiet-bias-read-early.rst). A bench
+that reads tens of microseconds after the ramp will miss that fault at ss_hot
+and tt.
