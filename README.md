@@ -1,8 +1,10 @@
 # rivdiv
 
-rivdiv is a regenerative (Miller) divide-by-two for the 2.4 GHz radio, on SKY130 at 1.8 V. It takes the 4.80 to 4.96 GHz VCO and hands a half-rate LO to the quadrature mixers' CML LO buffer at every corner. A test path divides the LO by a further 16 and counts it against a 50 MHz tester reference, so a production tester can see that the divider works without a microwave probe.
+rivdiv is a regenerative (Miller) divide-by-two for the 2.4 GHz radio, on SKY130 at 1.8 V. It takes the 4.80 to 4.96 GHz VCO and hands a half-rate LO to the quadrature mixers' CML LO buffer at every corner. In transmit mode one loop divides. In receive mode (iq_en high) a second, identical loop runs beside it on the LO crossed, and the pair gives the LO as an I and Q pair, Q a quarter period behind I. A test path divides the LO by a further 16 and counts it against a 50 MHz tester reference, so a production tester can see that the divider works, and in receive mode that the Q loop divides and lags, without a microwave probe.
 
 The VCO drives the switching quad of a Gilbert mixer through a CML input buffer. The mixer's output current goes into a shunt-feedback transimpedance stage (TIA) in the Cherry-Hooper manner, and two source followers drive the output. The loop returns from the followers to the mixer's transconductance pair through MIM capacitors, and the pair's gates are biased through high-poly resistors, because no follower output reaches the pair's gate level at 1.71 V, slow and cold. With no VCO input the quad is balanced, the loop has no gain and the output stays still.
+
+The Q loop is a second input buffer and a second drawn core, with lo_p and lo_n swapped at its quad. A Miller loop has two lock states half an output period apart, and crossing the LO moves that pair by a quarter period, so Q settles 90 degrees from I with a sign that the loop alone leaves to chance. Each core's output feeds the other core's TIA input (its cpl pins) through a coupling network, a 1.3 kohm poly resistor behind a DC-blocking MIM, straight from I into Q and crossed from Q into I. The TIA's transimpedance H lags by 92 to 136 degrees at fout, so a resistive coupling favours Q lagging (runs/coupling.md). The radio raises iq_en with the VCO running, so Q grows from the running I output. Q leading is a stable state as well, so a detector (iq_detect, two CML flip-flops crosswise on the outputs and a one-shot of kit devices) turns the Q core's tails off for 8 to 18 ns whenever it reads Q leading or sees no Q edges, and lets Q grow again from I. iq_lag tells the tester the sign.
 
 ```
  in_p/in_n (VCO through 50 ohm)
@@ -10,9 +12,13 @@ The VCO drives the switching quad of a Gilbert mixer through a CML input buffer.
  input_buffer --lo--> +---------------------- core -----------------------+
                       | quad of mixer --> tia --> follower --> out_p/out_n -+--> LO buffer (about 100 fF a side)
                       |   gm pair <-- MIM, high-poly bias <-- fb_p/fb_n     |
+                      |               cpl_p/cpl_n (TIA input)               |
                       +-----------------------------------------------------+
- out_p/out_n --MIM--> prescaler (/16, CML) --> cml2cmos --> pre_clk --> rivdiv_test (SystemVerilog)
- bias: constant-gm reference with start-up, 3-bit trim on the TIA and followers, test_en on the test path
+ input_buffer --lo crossed--> core (Q) --> outq_p/outq_n --> LO buffer;  out --coupling--> cpl of Q,
+                                                                         outq --coupling, crossed--> cpl of I
+ out, outq --> iq_detect --> iq_lag, and q_on to the bias block (restarts the Q core)
+ out_p/out_n, outq_p/outq_n --MIM--> prescaler (/16, CML, input chosen by iq_en) --> cml2cmos --> pre_clk --> rivdiv_test
+ bias: constant-gm reference with start-up, 3-bit trim on the TIA and followers, test_en on the test path, iq_en and q_on on the Q side
 ```
 
 ## Results
@@ -91,6 +97,8 @@ Other targets:
 | `make iq-sign` | receive-mode starts at every corner with benches/iq_start.spice, both cores seeded alike and the Q seed delayed by 0 to 7 eighths of an output period, 4.88 GHz, 200 mV; writes runs/iq_sign.csv |
 | `make iq-start` | receive-mode starts at every corner from the I seed alone, 4.70 and 5.06 GHz, 120 and 300 mV; writes runs/iq_start.csv. For all three, `IQ_JOBS=2` caps the ngspice runs at once and each corner's runs stay in build/iq/SWEEP/CORNER |
 | `make plots` | the datasheet's curves in doc/ from the recorded runs |
+| `make coupling` | the coupling bench at every corner (H of one core and the coupling's k, AC with the VCO off); writes runs/coupling.md |
+| `make iq-plot` | the receive divide bench at tt, 4.88 GHz, 200 mV, plotted into doc/iq_waveform.png |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 
 The crossing corners (slow and fast devices against the other corner of the passives and of the supply) are not in CI. `signoff run benches/crossings.toml` runs each block's shortest bench at all six of them, and runs/crossings.md records the result. The two cases that missed there on the first cut are rows of signoff/crossings.toml, which CI runs.
@@ -107,7 +115,7 @@ The crossing corners (slow and fast devices against the other corner of the pass
 | layout/ | the core's Magic script, its extraction script and the KLayout render |
 | flow/ | the OpenROAD flow's configuration, SDC and per-corner timing script for the test logic |
 | model/ | the loop-gain model: its block runs, the division condition and the band and sensitivity searches |
-| tools/ | the divide measurement, the sensitivity and trim searches, the loop budget, the lock map, the trim-code sweep, the datasheet plots, the finger merge of the extracted core, the co-simulation build |
+| tools/ | the divide and I/Q measurements, the receive-mode sweeps, the coupling record, the sensitivity and trim searches, the loop budget, the lock map, the trim-code sweep, the datasheet plots, the finger merge of the extracted core, the co-simulation build |
 | tests/ | pytest tests of the measurement, own test inputs (cases/) and planted faults (faults/) |
 | signoff/ | the sign-off configurations (rivdiv.toml with every row, core.toml for the drawn core, crossings.toml for two crossing cases), the locked limits and the pending list |
 | doc/ | the design review, the datasheet and short notes on design failures |
