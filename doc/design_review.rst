@@ -5,7 +5,7 @@ The plan was reviewed twice before design work, by reviewers who saw only the
 requirements and the plan and worked concrete cases through it. Each finding
 below has the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it now. R1 to R10 come from the first review, S1
-to S4 from the second. D1 to D16 were found during the design and are kept
+to S4 from the second. D1 to D21 were found during the design and are kept
 here in the same form. V1 to V9 come from the review of the changed loop:
 after the first cut missed at ff_cold, the changed loop plan was given, with
 the specification alone, to one reviewer who had no part in it and ran no
@@ -13,7 +13,7 @@ simulation. C1 and C2 were found in the crossing runs. Q1 to Q5 come from the
 review of the receive mode, given with the specification, the plan and the
 measured figures of the transmit divider to one reviewer who had no part in
 it; the reviewer worked the cases by hand and with an idealised integration of
-two coupled Miller loops and ran no circuit simulation. D16 onwards were found
+two coupled Miller loops and ran no circuit simulation. D17 onwards were found
 while the receive mode was built. Figures name their run and say whether they
 are from the schematic or the extracted core.
 
@@ -261,4 +261,24 @@ are from the schematic or the extracted core.
      - loses margin on iq_amplitude_error
      - The sink-side steering switches are NMOS, whose gates are at vdd. Every Q bias line now equals its I line to within 0.1 mV at ss_cold, and the amplitude error there is 0.009 dB (doc/notes/bias-q-sink-switch.rst).
      - iq_amplitude_error and iq_phase_error at every corner
+   * - D18
+     - The detector's flip-flops, first the prescaler's latch scaled to 100 uA, kept the state they took at iq_en when the inputs were 300 mV pp: Q leading until 50 ns and lagging after, and Q lagging by 110 degrees, were read wrongly at tt (detector bench, schematic).
+     - blocks the restart
+     - Each latch runs at 50 uA into 6 kohm with a 4 um clock pair and a 1 um regenerative pair, so the clock steers it fully and the regenerative pair lets go (doc/notes/iq-detect-latch-follow.rst).
+     - runs/iq_detect.md, every case at every corner at 300 and 900 mV pp; iq_restart_seen
+   * - D19
+     - The detector's restart lasts 10.0 ns at tt, 12.3 ns at ss_hot, 7.9 ns at ff_cold and 18.0 ns at ss_cold, against the plan's "about 10 ns" (8 to 15 ns taken as the aim). Its RC timer and Schmitt thresholds both move with the corner, 2.3 times from ff_cold to ss_cold.
+     - cosmetic while the rows hold; a longer restart costs the radio time
+     - Left as it is. The restart rows hold at every corner with these times (Q regrows from I within the blanking that follows). A timer current mirrored from ib_det, or thresholds both set by NMOS, would narrow it (doc/notes/iq-detect-restart-spread.rst).
+     - iq_restart, iq_restart_divides, iq_restart_seen at every corner
+   * - D20
+     - With both couplings crossed (the planted fault coupling_both_crossed), divide_iq at 4.88 GHz still ended with Q lagging at every corner, 3.0 to 4.6 degrees from quadrature at tt, ss_cold and ss_hot. So in a start with iq_en already high, something other than the coupling's sign picks Q's state; the mechanism was not found. The eight-phase sign sweep gives the same state for every Q seed delay, and the same steady phase to 0.001 degree.
+     - would let a reversed coupling through the rows that judge only the sign
+     - The fault is caught by iq_phase_error, because the reversed coupling pulls the pair off quadrature. iq_enable raises iq_en with I locked, the case in which Q grows from the coupling alone, and the restart bench forces Q leading with a reversed bench coupling.
+     - fault coupling_both_crossed (iq_phase_error); iq_enable; iq_restart; runs/iq_sign.csv
+   * - D21
+     - The quiet bench read the bias over 1.9 to 2 us, but at ss_cold the reference, slower to leave its zero-current state with the receive-mode mirrors, settles within 0.1 mV only at 2.30 us, so vgm and the current were read early (1.038 V against 1.061 V).
+     - loses margin on the quiet rows' meaning
+     - The kick comes at 3 us and the bias is read over 2.9 to 3 us. The ramp and start-up run on the truncation error with a 10 ns cap, and a 4 GHz sine on a node of its own keeps the step under 42 ps from the kick on, so the bench is shorter as well (doc/notes/quiet-bias-read-early.rst, runs/bench_time.md).
+     - quiet_output, quiet_mismatch, bias_startup
 
