@@ -1,6 +1,6 @@
 # Run time of the quiet and testmode benches
 
-Every run below is on the extracted core at the recorded trim codes, with the bias block, input buffers, coupling networks, detector, prescaler and converter from their schematics (signoff labels the rows "on the schematic", but each run's cells.spice holds the extracted core). The old figures are from `signoff sim signoff/rivdiv.toml quiet --corner tt,ss_cold,ss_hot,ff_cold --samples 0` and `signoff sim signoff/rivdiv.toml testmode --corner tt,ss_cold,ss_hot,ff_cold --samples 0` on commit 4263642, the new ones from `signoff sim signoff/rivdiv.toml quiet` (every corner and the 16 ff_cold samples) and the same testmode command on the working tree of this change. All ran with `-j 2` on the shared 8-core machine and with the same working copy of circuits/iq_detect.spice, which is not yet committed.
+Every run below is on the extracted core at the recorded trim codes, with the bias block, input buffers, coupling networks, detector, prescaler and converter from their schematics (signoff labels the rows "on the schematic", but each run's cells.spice holds the extracted core). The old figures are from `signoff sim signoff/rivdiv.toml quiet --corner tt,ss_cold,ss_hot,ff_cold --samples 0`, `signoff sim signoff/rivdiv.toml quiet --corner ff_cold` (for the 16 samples) and `signoff sim signoff/rivdiv.toml testmode --corner tt,ss_cold,ss_hot,ff_cold --samples 0` on commit 4263642, the new ones from `signoff sim signoff/rivdiv.toml quiet` (every corner and the 16 ff_cold samples) and the same testmode command on the working tree of this change. All ran with `-j 2` on the shared 8-core machine and with the same working copy of circuits/iq_detect.spice, which is not yet committed.
 
 ## Quiet bench
 
@@ -33,26 +33,26 @@ At ss_cold the new figures differ because the old bench read the bias 0.3 us bef
 | ss_hot | 0.000653 / 0.000652 | 1.14466 / 1.14467 | 13.504 / 13.504 |
 | ff_cold | 0.000545 / 0.000543 | 0.99719 / 0.99719 | 11.623 / 11.623 |
 
-The 16 ff_cold samples of quiet_mismatch on the new deck all started and stayed quiet (vout_pp_mv 0.000514 to 0.000599). The old deck's samples were not rerun for this table.
+The 16 ff_cold samples of quiet_mismatch (`signoff sim signoff/rivdiv.toml quiet --corner ff_cold` on commit 4263642 against the new run above) all started and stayed quiet with both decks. ff_cold settles by 1.7 us, so vgm moved by at most 0.03 mV and the current not at all. vout_pp_mv moved by up to 7% (sample 1), at about 0.5 uV. It is the residue of the kick read at the step points, which now fall on other instants, and it lies four orders below the 20 mV limit.
 
-| ff_cold sample | vout_pp_mv | bias_started | vgm_v | ivdd_ma |
+| ff_cold sample | vout_pp_mv, old / new | bias_started, old / new | vgm_v, old / new | ivdd_ma, old / new |
 |---|---|---|---|---|
-| 1 | 0.000514 | 1 | 1.00913 | 11.790 |
-| 2 | 0.000575 | 1 | 0.99886 | 11.756 |
-| 3 | 0.000545 | 1 | 1.01487 | 12.026 |
-| 4 | 0.000546 | 1 | 0.98782 | 11.626 |
-| 5 | 0.000544 | 1 | 1.00625 | 11.911 |
-| 6 | 0.000593 | 1 | 0.99520 | 11.420 |
-| 7 | 0.000599 | 1 | 0.99254 | 11.381 |
-| 8 | 0.000536 | 1 | 1.01075 | 12.136 |
-| 9 | 0.000585 | 1 | 1.00319 | 11.482 |
-| 10 | 0.000553 | 1 | 1.00011 | 11.739 |
-| 11 | 0.000551 | 1 | 0.99081 | 11.796 |
-| 12 | 0.000542 | 1 | 1.00449 | 11.430 |
-| 13 | 0.000553 | 1 | 0.98278 | 11.375 |
-| 14 | 0.000522 | 1 | 1.00417 | 11.824 |
-| 15 | 0.000577 | 1 | 0.99348 | 11.230 |
-| 16 | 0.000551 | 1 | 1.00803 | 11.700 |
+| 1 | 0.000551 / 0.000514 | 1 / 1 | 1.00916 / 1.00913 | 11.790 / 11.790 |
+| 2 | 0.000569 / 0.000575 | 1 / 1 | 0.99889 / 0.99886 | 11.756 / 11.756 |
+| 3 | 0.000528 / 0.000545 | 1 / 1 | 1.01490 / 1.01487 | 12.026 / 12.026 |
+| 4 | 0.000529 / 0.000546 | 1 / 1 | 0.98785 / 0.98782 | 11.626 / 11.626 |
+| 5 | 0.000564 / 0.000544 | 1 / 1 | 1.00628 / 1.00625 | 11.911 / 11.911 |
+| 6 | 0.000588 / 0.000593 | 1 / 1 | 0.99523 / 0.99520 | 11.420 / 11.420 |
+| 7 | 0.000607 / 0.000599 | 1 / 1 | 0.99257 / 0.99254 | 11.381 / 11.381 |
+| 8 | 0.000531 / 0.000536 | 1 / 1 | 1.01078 / 1.01075 | 12.136 / 12.136 |
+| 9 | 0.000593 / 0.000585 | 1 / 1 | 1.00322 / 1.00319 | 11.482 / 11.482 |
+| 10 | 0.000540 / 0.000553 | 1 / 1 | 1.00014 / 1.00011 | 11.739 / 11.739 |
+| 11 | 0.000553 / 0.000551 | 1 / 1 | 0.99084 / 0.99081 | 11.796 / 11.796 |
+| 12 | 0.000533 / 0.000542 | 1 / 1 | 1.00452 / 1.00449 | 11.430 / 11.430 |
+| 13 | 0.000550 / 0.000553 | 1 / 1 | 0.98281 / 0.98278 | 11.375 / 11.375 |
+| 14 | 0.000524 / 0.000522 | 1 / 1 | 1.00420 / 1.00417 | 11.824 / 11.824 |
+| 15 | 0.000584 / 0.000577 | 1 / 1 | 0.99351 / 0.99348 | 11.230 / 11.230 |
+| 16 | 0.000543 / 0.000551 | 1 / 1 | 1.00806 / 1.00803 | 11.700 / 11.700 |
 
 With the planted fault tests/faults/bias_startup_stuck.patch applied to a copy of the tree, `signoff sim signoff/rivdiv.toml quiet --corner tt,ss_cold,ss_hot,ff_cold --samples 0` on the new deck printed bias_started 0 at all four corners (supply current 0.018 to 0.019 mA, vgm 0.37 to 0.40 V), so bias_startup fails as before. quiet_output failed too (307 to 369 mV), since an unbiased output has nothing to damp the kick.
 
