@@ -54,8 +54,8 @@ let after_kick = time[0,n-2] ge seed_time
 let step_max_ps = vecmax(step*after_kick)*1e12
 
 * Started means vgm near its replica level and the tails drawing current.
-* Unstarted, the whole circuit draws about 0.3 mA, and at code 0 at ss_cold
-* a started one draws 7 mA.
+* Unstarted, the whole circuit draws about 0.02 mA, and at code 0 at ss_cold
+* a started one draws about 8 mA.
 * Comparisons are written gt and lt, since ngspice reads < and > on a
 * control line as redirection.
 let bias_started = (vgm_v gt 0.7) * (vgm_v lt 1.5) * (ivdd_ma gt 2)
