@@ -272,10 +272,10 @@ are from the schematic or the extracted core.
      - Left as it is. The restart rows hold at every corner with these times (Q regrows from I within the blanking that follows). A timer current mirrored from ib_det, or thresholds both set by NMOS, would narrow it (doc/notes/iq-detect-restart-spread.rst).
      - iq_restart, iq_restart_divides, iq_restart_seen at every corner
    * - D20
-     - With both couplings crossed (the planted fault coupling_both_crossed), divide_iq at 4.88 GHz still ended with Q lagging at every corner, 3.0 to 4.6 degrees from quadrature at tt, ss_cold and ss_hot. So in a start with iq_en already high, something other than the coupling's sign picks Q's state; the mechanism was not found. The eight-phase sign sweep gives the same state for every Q seed delay, and the same steady phase to 0.001 degree.
-     - would let a reversed coupling through the rows that judge only the sign
-     - The fault is caught by iq_phase_error, because the reversed coupling pulls the pair off quadrature. iq_enable raises iq_en with I locked, the case in which Q grows from the coupling alone, and the restart bench forces Q leading with a reversed bench coupling.
-     - fault coupling_both_crossed (iq_phase_error); iq_enable; iq_restart; runs/iq_sign.csv
+     - The first planted slip for the receive mode wrote the Q-into-I coupling straight, so that the coupling's preference flips, and aimed it at iq_lags. divide_iq at 4.88 GHz still ended with Q lagging, 2.9 and 3.9 degrees off quadrature at tt and ss_cold, and so did the slip that crosses the I-into-Q coupling instead (3.0 to 4.6 degrees at tt, ss_cold and ss_hot). In a start with iq_en already high, Q's state follows the I-into-Q path and something other than the coupling's sign; the mechanism was not found. The eight-phase sign sweep gives the same state for every Q seed delay at every corner, and the same steady phase to 0.001 degree.
+     - lets a reversed coupling through the rows that judge only the sign
+     - Kept as a listed miss (tests/faults/coupling_both_straight.patch, signoff/pending). Both slips pull the pair off quadrature, which iq_phase_error catches (runs/coupling_faults.md). The fault entry in CI is a decimal slip in the coupling resistors, caught by iq_coupling_sign on AC runs. iq_enable raises iq_en with I locked, the case in which Q grows from the coupling, and the restart bench forces Q leading with a reversed bench coupling.
+     - fault coupling_resistor_long (iq_coupling_sign); runs/coupling_faults.md; iq_enable; iq_restart; runs/iq_sign.csv
    * - D21
      - The quiet bench read the bias over 1.9 to 2 us, but at ss_cold the reference, slower to leave its zero-current state with the receive-mode mirrors, settles within 0.1 mV only at 2.30 us, so vgm and the current were read early (1.038 V against 1.061 V).
      - loses margin on the quiet rows' meaning
