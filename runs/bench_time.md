@@ -92,4 +92,6 @@ The `signoff sim` commands above took 882 s of user time for the four old quiet 
 
 ## Solver options
 
-The runs above keep `abstol=1e-9 klu`. bypass=1 and other ngspice options were not compared in this round, so none was adopted.
+The runs above keep `abstol=1e-9 klu`. KLU in place of Sparse gave the same vout_pp_mv to six digits on one divide run at tt and took a fifth less time, so it is in every configuration.
+
+bypass=1 was tried on the twelve corner points of the divide bench (4.70, 4.88 and 5.06 GHz, 200 mV, every corner) with `signoff sim signoff/rivdiv.toml divide --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2` on the tree of commit ce5a92b, against the same points of the CI run of 194d2a7. Every point divided both ways, but the swing moved by up to 0.9% (943.9 against 935.8 mV at ss_hot, 4.88 GHz) and the largest period error rose from 0.003 to 0.012% to 0.008 to 0.021%, which is the solver's noise in the figure that the ringing rows judge. That is far more than the time step's change (runs/timestep.md), so bypass was not adopted. The sensitivity bisections of that run were stopped before they finished and were not compared.
