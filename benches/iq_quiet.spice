@@ -26,7 +26,7 @@ xdut vdd 0 in_p in_n out_p out_n outq_p outq_n trim0 trim1 trim2 test_en iq_en p
 .tran 50p 50n
 .save v(out_p) v(out_n) v(outq_p) v(outq_n) v(xdut.q_on) i(VDD)
 
-.csparam vdd={vdd}
+.csparam vhalf={vdd/2}
 
 .control
 run
@@ -39,7 +39,7 @@ let vout_pp_mv = out_pp*1000
 let voutq_pp_mv = outq_pp*1000
 let vout_pp_max_mv = max(vout_pp_mv, voutq_pp_mv)
 let ivdd_ma = -ivdd*1000
-let q_off = v(xdut.q_on) lt vdd/2
+let q_off = v(xdut.q_on) lt vhalf
 let n = length(q_off)
 let falls = (q_off[1,n-1] - q_off[0,n-2]) gt 0
 let restarts = mean(falls)*length(falls)

@@ -31,7 +31,7 @@ XSWN force_n force_gate xdut.cplq_n vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 
 .tran 4p 80n
 .save v(in_p) v(in_n) v(out_p) v(out_n) v(outq_p) v(outq_n) v(iq_lag) v(xdut.q_on)
 
-.csparam vdd={vdd}
+.csparam vhalf={vdd/2}
 
 .control
 run
@@ -43,11 +43,11 @@ set wr_vecnames
 wrdata iq.dat vin_diff vout_diff voutq_diff
 
 * restarts: falling edges of q_on
-let q_off = v(xdut.q_on) lt vdd/2
+let q_off = v(xdut.q_on) lt vhalf
 let n = length(q_off)
 let falls = (q_off[1,n-1] - q_off[0,n-2]) gt 0
 let restarts = mean(falls)*length(falls)
-let iq_lag_end = v(iq_lag)[n-1] gt vdd/2
+let iq_lag_end = v(iq_lag)[n-1] gt vhalf
 echo "restarts = $&restarts"
 echo "iq_lag_end = $&iq_lag_end"
 .endc

@@ -56,7 +56,7 @@ acounter [clk_pre clk_ref rst_n start sel1 sel0
 aresults [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 d_done d_pass]
 +        [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 q_done q_pass] bridge_out
 
-.csparam vdd={vdd}
+.csparam vhalf={vdd/2}
 
 .control
 set num_threads=1
@@ -80,7 +80,7 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 let done_end = v(q_done)[last]
 let pass_end = v(q_pass)[last]
-let iq_lag_end = v(iq_lag)[last] gt vdd/2
+let iq_lag_end = v(iq_lag)[last] gt vhalf
 
 * A window that has not finished gives no result. We print a count and pass
 * that fail their limits rather than whatever the outputs still hold.

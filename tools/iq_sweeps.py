@@ -255,7 +255,7 @@ def command_sensitivity(fin):
     def decide(vin_mv):
         point = sensitivity_point(vin_mv, fin)
         try:
-            row = run_point(where, point, DIVIDE_IQ, False, False)
+            row = run_point(where, point, DIVIDE_IQ, True, False)
         except (divider_runs.RunError, SweepError, OSError) as error:
             rows.append(failed_row(where[3], point, error))
             raise SweepError(f"{point['run']}: {error}") from None
