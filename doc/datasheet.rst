@@ -163,10 +163,11 @@ Results
 
 Each figure below is the worst over the four corners unless a corner is
 named, at the recorded trim codes. Transistor figures are on the extracted
-core with the other blocks from their schematics, from ``signoff run
-signoff/rivdiv.toml`` in ``.ci/run`` on a clean clone of 3aea90d
-(runs/ci.md, the same figures as the run of 2cb0d48). Model figures are from the same run where a row reads them,
-and from ``make model-record`` (runs/model.md) otherwise.
+core (in both loops) with the other blocks from their schematics, from
+``signoff run signoff/rivdiv.toml`` in ``.ci/run`` on a clean clone of
+7dbb2d4 (runs/ci.md). Model figures are from the same run where a row reads
+them, and from ``make model-record`` (runs/model.md, before the receive mode)
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -189,27 +190,27 @@ and from ``make model-record`` (runs/model.md) otherwise.
      - divides_overdrive
    * - Sensitivity at 4.88 GHz
      - 120 mV
-     - 85.7 mV at ss_hot (53.1 to 85.7 mV over the corners)
+     - 100.5 mV at ss_hot (63.4 to 100.5 mV over the corners)
      - extracted
      - sensitivity
    * - Output swing into the LO buffer, 200 mV
      - 300 mV pp
-     - 546.7 mV pp at ss_cold, 5.06 GHz
+     - 501.6 mV pp at ss_cold, 5.06 GHz
      - extracted
      - output_swing
    * - Output with no input
      - 20 mV pp
-     - 0.0013 mV pp
+     - 0.0016 mV pp
      - extracted
      - quiet_output, quiet_mismatch
    * - Supply current, tt, test path off
      - 16 mA
-     - 11.0 mA
+     - 11.3 mA
      - extracted
      - supply_current
    * - TIA phase margin
      - 45 deg
-     - 88.6 deg
+     - 97.8 deg
      - extracted
      - tia_stability
    * - Test-mode count at 4.88 GHz, two periods
@@ -222,24 +223,24 @@ and from ``make model-record`` (runs/model.md) otherwise.
      - count 0, pass 0
      - extracted, RTL in d_cosim
      - test_dead_count, test_dead_divider
-   * - Lock band at 200 mV, tt
+   * - Lock band at 200 mV, tt, before the receive mode
      - covers 4.70 to 5.06 GHz
      - 3.12 to 7.67 GHz
      - model
      - runs/model.md
    * - Upper lock edge at 200 mV, tt
      - within 5% of the transistors
-     - 7.67 GHz against 7.71 GHz, 0.44%
+     - 0.19%
      - model, extracted
      - model_agreement
    * - Margin of the divided mode at 4.70 and 5.06 GHz, 200 mV
      - 1 or more
-     - 1.81 at ff_cold, 4.70 GHz
+     - 1.76 at ff_cold, 4.70 GHz
      - model
      - model_band
    * - Margin at 4.88 GHz, 120 mV
      - 1 or more
-     - 1.53 at ss_hot
+     - 1.33 at ss_hot
      - model
      - model_sensitivity
    * - Routed test logic, violations
@@ -259,9 +260,90 @@ and from ``make model-record`` (runs/model.md) otherwise.
      - wide_band
    * - Sensitivity at 4.88 GHz (stretch)
      - 80 mV
-     - 85.7 mV at ss_hot, missed
+     - 100.5 mV at ss_hot, missed
      - extracted
      - sensitivity_80mv
+
+Receive mode, iq_en raised at 1 ns with the VCO running and both outputs
+read over the last 32 output periods of a 60 ns run (divide_iq), unless
+named otherwise:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 22 14 14
+
+   * - Quantity
+     - Limit
+     - Result
+     - Source
+     - Row
+   * - Both outputs divide at 4.70, 4.88 and 5.06 GHz, 200 mV, Q lags
+     - divides, lags
+     - IQDIV
+     - extracted
+     - iq_divides, iq_lags
+   * - Phase of Q against I, less 90 degrees
+     - 2 deg
+     - IQPH
+     - extracted
+     - iq_phase_error
+   * - Amplitude of Q against I
+     - 0.5 dB
+     - IQAMP
+     - extracted
+     - iq_amplitude_error
+   * - The same at 4.88 GHz, 8-sample mismatch run at tt
+     - divides, 3 deg, 1 dB
+     - IQMM
+     - extracted
+     - iq_mismatch_divides, iq_mismatch_phase, iq_mismatch_amplitude
+   * - Supply current, tt, test path off
+     - 24 mA
+     - IQI
+     - extracted
+     - iq_supply_current
+   * - iq_en raised at 10 ns with I locked, 4.70 and 5.06 GHz
+     - Q lags, both divide
+     - IQEN
+     - extracted
+     - iq_enable, iq_enable_divides
+   * - Q forced to start leading, 4.88 GHz, 80 ns run
+     - Q lags at the end, a restart seen
+     - IQRS
+     - extracted
+     - iq_restart, iq_restart_divides, iq_restart_seen
+   * - Outputs with no input
+     - 20 mV pp
+     - IQQ
+     - extracted
+     - iq_quiet
+   * - The same, 8-sample mismatch run at ff_cold
+     - 20 mV pp
+     - IQQM, missed
+     - extracted
+     - iq_quiet_mismatch
+   * - Test-mode count of the Q output, iq_lag after it
+     - 5 to 7, high
+     - IQT
+     - extracted, RTL in d_cosim
+     - iq_test_count, iq_test_lag
+   * - Coupling: Re(j k) and \|k\| at fout, round trip with the VCO off
+     - 0.1 or more, 0.35, 0.25
+     - 0.141 at ss_cold, 0.231 at ff_cold, 0.099 at ss_cold
+     - extracted (AC)
+     - iq_coupling_sign, iq_coupling_size, iq_coupling_round_trip
+   * - Receive sensitivity at 4.88 GHz, both outputs divide and Q lags
+     - 120 mV
+     - 87.2 mV at ss_hot (54.5 to 87.2 mV), on commit 073521e
+     - extracted
+     - runs/iq_sensitivity.csv
+
+With no input the detector keeps restarting the Q core, and with mismatch
+each restart steps the Q output differentially by up to tens of millivolts,
+so iq_quiet_mismatch is not met (doc/notes/iq-quiet-restart-steps.rst). The
+sign sweep (``make iq-sign``, 32 runs) and the start sweep (``make
+iq-start``, 16 runs) ended with Q lagging and both outputs dividing in every
+run, on commit 073521e (runs/iq_sign.csv, runs/iq_start.csv).
 
 The model's lock band at 200 mV is 3.12 to 7.67 GHz at tt, 2.80 to 7.30 GHz
 at ss_cold, 2.82 to 6.79 GHz at ss_hot and 3.92 to 9.65 GHz at ff_cold

@@ -5,7 +5,7 @@ The plan was reviewed twice before design work, by reviewers who saw only the
 requirements and the plan and worked concrete cases through it. Each finding
 below has the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it now. R1 to R10 come from the first review, S1
-to S4 from the second. D1 to D21 were found during the design and are kept
+to S4 from the second. D1 to D22 were found during the design and are kept
 here in the same form. V1 to V9 come from the review of the changed loop:
 after the first cut missed at ff_cold, the changed loop plan was given, with
 the specification alone, to one reviewer who had no part in it and ran no
@@ -281,4 +281,9 @@ are from the schematic or the extracted core.
      - loses margin on the quiet rows' meaning
      - The kick comes at 3 us and the bias is read over 2.9 to 3 us. The ramp and start-up run on the truncation error with a 10 ns cap, and a 4 GHz sine on a node of its own keeps the step under 42 ps from the kick on, so the bench is shorter as well (doc/notes/quiet-bias-read-early.rst, runs/bench_time.md).
      - quiet_output, quiet_mismatch, bias_startup
+   * - D22
+     - The first receive divide bench had iq_en high from the start, so the VCO and both loops came up together, the case of Q1. On the nominal circuits Q always lagged, but in the 16-sample mismatch run at tt (CI run of 194d2a7) 3 samples ended with Q leading inside the 24 ns window and one lagging sample was 3.09 degrees off quadrature, so iq_mismatch failed. The detector restarts such a Q, but not within that window.
+     - blocks iq_mismatch as first written; a radio that starts the VCO with iq_en high waits for a restart
+     - divide_iq now follows the receive-mode procedure: iq_en rises at 1 ns with the VCO running, Q grows from the running I through the coupling, and both outputs are read over the last 32 output periods of a 60 ns run. Q then lagged in every mismatch sample run (up to 2.96 degrees off). A simultaneous start is left to the detector, and the sweeps cover it on the nominal circuits only.
+     - iq_divides, iq_phase_error, iq_amplitude_error, iq_mismatch_divides, iq_mismatch_phase, iq_mismatch_amplitude; runs/iq_start.csv, runs/iq_sign.csv
 

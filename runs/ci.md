@@ -1,6 +1,6 @@
 # CI wall time
 
-Each line is one run of `.ci/run` on a fresh clone on the 8-core development machine, with `CI=true` and an empty HOME.
+Each line is one run of `.ci/run` on a fresh clone on the 8-core development machine, with `CI=true` and an empty HOME. CPU minutes, where given, are the user plus system time of `.ci/run` and everything it started, from bash's `time`.
 
 | Commit | Wall time | Verdict of signoff run |
 |---|---|---|
@@ -16,6 +16,7 @@ Each line is one run of `.ci/run` on a fresh clone on the 8-core development mac
 | fa6c39a | 1749 s | rivdiv FAIL: every row met (26 of 26, the model, flow and test_dead_count rows among them), but the planted logic fault was not counted as caught, because the logic bench ended with an error on it instead of printing its failures as a figure; core PASS; crossings PASS; .ci/run exit 1 |
 | 2cb0d48 | 1709 s | rivdiv PASS (26 of 26 rows, 3 of 3 planted faults caught); core PASS; crossings PASS; .ci/run exit 0. The logic row reads `make logic-figure`. The figures equal those of fa6c39a to the sixth digit |
 | 3aea90d | 1778 s | rivdiv PASS (26 of 26 rows, 3 of 3 planted faults caught); core PASS; crossings PASS; .ci/run exit 0. After a review: the prescaler_bias bench takes the shared set-up, the sensitivity search uses the model's bisection, and three notes. Every figure equals that of 2cb0d48 to within 2 parts in a million |
+| 194d2a7 | 3241 s, 332 CPU minutes | rivdiv FAIL: 43 of 48 rows met. The receive mode's mismatch run at tt (divide_iq with iq_en high from the start) ended with Q leading in 3 of 16 samples, iq_quiet_mismatch read up to 56 mV at ff_cold, and iq_test_lag printed no figure (its deck compared with the node vdd, not the supply's value); 4 of 4 planted faults caught; core PASS; crossings PASS; .ci/run exit 1. Other runs shared the machine (receive-mode sweeps, a solver trial, up to 6 more ngspice processes), so the wall time is long |
 
 ## Release run
 
