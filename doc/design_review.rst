@@ -5,7 +5,7 @@ The plan was reviewed twice before design work, by reviewers who saw only the
 requirements and the plan and worked concrete cases through it. Each finding
 below has the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it now. R1 to R10 come from the first review, S1
-to S4 from the second. D1 to D22 were found during the design and are kept
+to S4 from the second. D1 to D23 were found during the design and are kept
 here in the same form. V1 to V9 come from the review of the changed loop:
 after the first cut missed at ff_cold, the changed loop plan was given, with
 the specification alone, to one reviewer who had no part in it and ran no
@@ -286,4 +286,9 @@ are from the schematic or the extracted core.
      - blocks iq_mismatch as first written; a radio that starts the VCO with iq_en high waits for a restart
      - divide_iq now follows the receive-mode procedure: iq_en rises at 1 ns with the VCO running, Q grows from the running I through the coupling, and both outputs are read over the last 32 output periods of a 60 ns run. Q then lagged in every mismatch sample run (up to 2.96 degrees off). A simultaneous start is left to the detector, and the sweeps cover it on the nominal circuits only.
      - iq_divides, iq_phase_error, iq_amplitude_error, iq_mismatch_divides, iq_mismatch_phase, iq_mismatch_amplitude; runs/iq_start.csv, runs/iq_sign.csv
+   * - D23
+     - At the crossing corners ss_hot_low (ss, 85 C, 1.71 V, low passives) and sf_tt, the detector on its own bench reads a Q that lags by 90 degrees as bad: iq_lag stays low and it restarts the Q core every period. In rivdiv's receive divide bench the Q output is then restarted inside the window and does not divide there (amplitude -4.1 and -18.8 dB). The four locked corners and the other four crossings read correctly (runs/crossings.md).
+     - blocks receive mode at two crossings
+     - Not mended yet. The reading stage (four pairs on one tail into PMOS diode loads, and a push-pull stage with a 2:1 push) is the likely place, since sf and low poly resistance both move its balance; it needs a margin study of that stage over the crossings.
+     - runs/crossings.md (receive mode); signoff/pending
 

@@ -31,3 +31,18 @@ The limits are the specification's or the matching own row's: divides, at least 
 ## First cut
 
 The first run at these corners, on the circuits of commit b487d0e (schematic), had two misses, both at ff_hot_low. With no LO the prescaler free-ran (5 pre_clk edges and 44 first-stage edges in the last 60 ns), because its offset followed the poly corner while the first stage needed more offset hot (doc/notes/prescaler-offset-tracking.rst). The TIA's return ratio there was only 0.78, so the phase-margin measure found no crossing (doc/design_review.rst, D3). Both are mended, and both cases are rows of signoff/crossings.toml. Every other block worked at every crossing then, and at ss_hot_low the divider drew 15.6 mA while dividing.
+
+## Receive mode at the crossings
+
+Run here with `signoff sim benches/crossings.toml divide_iq coupling iq_detect --corner ss_cold_low,ss_hot_low,ff_cold_high,ff_hot_low,sf_tt,fs_tt --samples 0 -j 3` on commit 7dbb2d4, with both cores extracted and the other blocks from their schematics. divide_iq raises iq_en at 1 ns with the VCO running and reads the last 32 output periods of 60 ns (4.88 GHz, 200 mV). The detector's own bench (schematic) drives it from sine sources at 2.44 GHz, 300 mV pp: case 1 Q lagging by 90 degrees, case 2 Q leading, case 3 no Q.
+
+| Corner | Both divide | Q lags | Phase error (deg) | Amplitude ratio (dB) | Re(j k) | \|k\| | Round trip | Detector, Q lagging: iq_lag (V), restarts | Detector, Q leading: restarts | Detector, no Q: restarts |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_low | 1 | 1 | -2.57 | +0.24 | 0.232 | 0.249 | 0.082 | 1.68, 0 | 3 | 3 |
+| ss_hot_low | 0 | 1 | +1.11 | -4.13 | 0.204 | 0.221 | 0.063 | 0.0004, 4 | 4 | 4 |
+| ff_cold_high | 1 | 1 | -1.88 | -0.08 | 0.145 | 0.177 | 0.078 | 1.89, 0 | 2 | 2 |
+| ff_hot_low | 1 | 1 | -0.20 | -0.01 | 0.183 | 0.196 | 0.052 | 1.69, 0 | 4 | 4 |
+| sf_tt | 0 | 1 | +32.1 | -18.8 | 0.181 | 0.203 | 0.078 | 0.002, 3 | 3 | 3 |
+| fs_tt | 1 | 1 | -0.70 | -0.00 | 0.184 | 0.205 | 0.078 | 1.80, 0 | 3 | 3 |
+
+The coupling meets its limits at every crossing. The detector does not: at ss_hot_low and sf_tt it reads a lagging Q as bad, holds iq_lag low and keeps restarting the Q core, and in rivdiv the Q output is then restarted inside divide_iq's window, so it does not divide there. The other four crossings meet every receive-mode row above. This is open (design review, D23, and signoff/pending); the detector's reading stage has not been mended yet.
