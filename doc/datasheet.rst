@@ -340,7 +340,11 @@ named otherwise:
 
 With no input the detector keeps restarting the Q core, and with mismatch
 each restart steps the Q output differentially by up to tens of millivolts,
-so iq_quiet_mismatch is not met (doc/notes/iq-quiet-restart-steps.rst). The
+so iq_quiet_mismatch is not met (doc/notes/iq-quiet-restart-steps.rst). At
+the crossing corners ss_hot_low and sf_tt the detector reads a lagging Q as
+bad and keeps restarting it, so receive mode does not divide there
+(runs/crossings.md); receive mode is therefore not yet specified at those
+crossings. The
 sign sweep (``make iq-sign``, 32 runs) and the start sweep (``make
 iq-start``, 16 runs) ended with Q lagging and both outputs dividing in every
 run, on commit 073521e (runs/iq_sign.csv, runs/iq_start.csv).
