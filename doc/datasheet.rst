@@ -279,52 +279,52 @@ named otherwise:
      - Row
    * - Both outputs divide at 4.70, 4.88 and 5.06 GHz, 200 mV, Q lags
      - divides, lags
-     - IQDIV
+     - both divide and Q lags at all 12 points
      - extracted
      - iq_divides, iq_lags
    * - Phase of Q against I, less 90 degrees
      - 2 deg
-     - IQPH
+     - 0.95 deg at ss_hot, 5.06 GHz (0.23 to 0.95)
      - extracted
      - iq_phase_error
    * - Amplitude of Q against I
      - 0.5 dB
-     - IQAMP
+     - 0.037 dB at ss_hot, 5.06 GHz
      - extracted
      - iq_amplitude_error
    * - The same at 4.88 GHz, 8-sample mismatch run at tt
      - divides, 3 deg, 1 dB
-     - IQMM
+     - all 8 divide with Q lagging, 2.96 deg, 0.41 dB
      - extracted
      - iq_mismatch_divides, iq_mismatch_phase, iq_mismatch_amplitude
    * - Supply current, tt, test path off
      - 24 mA
-     - IQI
+     - 22.0 mA
      - extracted
      - iq_supply_current
    * - iq_en raised at 10 ns with I locked, 4.70 and 5.06 GHz
      - Q lags, both divide
-     - IQEN
+     - Q lags and both divide in all 8 runs, no restart
      - extracted
      - iq_enable, iq_enable_divides
    * - Q forced to start leading, 4.88 GHz, 80 ns run
      - Q lags at the end, a restart seen
-     - IQRS
+     - Q lags and both divide at the end at all four, 1 or 2 restarts
      - extracted
      - iq_restart, iq_restart_divides, iq_restart_seen
    * - Outputs with no input
      - 20 mV pp
-     - IQQ
+     - 4.9 mV on outq at ss_hot (restart steps)
      - extracted
      - iq_quiet
    * - The same, 8-sample mismatch run at ff_cold
      - 20 mV pp
-     - IQQM, missed
+     - 56.1 mV on outq at ff_cold, 3 of 8 samples over, missed
      - extracted
      - iq_quiet_mismatch
    * - Test-mode count of the Q output, iq_lag after it
      - 5 to 7, high
-     - IQT
+     - count 6 and iq_lag high at all four
      - extracted, RTL in d_cosim
      - iq_test_count, iq_test_lag
    * - Coupling: Re(j k) and \|k\| at fout, round trip with the VCO off

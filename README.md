@@ -59,16 +59,16 @@ Receive mode (iq_en high). The divide_iq bench raises iq_en at 1 ns with the VCO
 
 | Row | Limit | Result, worst corner | Netlist | Status |
 |---|---|---|---|---|
-| Both outputs divide 4.70, 4.88, 5.06 GHz, 200 mV (`iq_divides`), Q lags (`iq_lags`) | divides, lags | IQDIV | extracted cores | met |
-| Phase of Q against I less 90 degrees, same runs (`iq_phase_error`) | 2 deg | IQPH | extracted cores | met |
-| Amplitude of Q against I, same runs (`iq_amplitude_error`) | 0.5 dB | IQAMP | extracted cores | met |
-| Same at 4.88 GHz, 8-sample mismatch run at tt (`iq_mismatch_divides`, `iq_mismatch_phase`, `iq_mismatch_amplitude`) | divides, 3 deg, 1 dB | IQMM | extracted cores | IQMMS |
-| Supply current, tt (`iq_supply_current`) | 24 mA | IQI | extracted cores | met |
-| iq_en rising at 10 ns with I locked, 4.70 and 5.06 GHz (`iq_enable`, `iq_enable_divides`) | Q lags, both divide | IQEN | extracted cores | met |
-| Q forced to start leading, 4.88 GHz (`iq_restart`, `iq_restart_divides`, `iq_restart_seen`) | Q lags and divides at the end, a restart seen | IQRS | extracted cores | met |
-| No input (`iq_quiet`) | 20 mV pp on both outputs | IQQ | extracted cores | met |
-| No input, 8-sample mismatch run at ff_cold (`iq_quiet_mismatch`) | 20 mV pp on both outputs | IQQM | extracted cores | missed, pending |
-| Test mode with iq_en high: count from the Q output, iq_lag (`iq_test_count`, `iq_test_lag`) | 5 to 7, high | IQT | extracted cores, RTL in d_cosim | IQTS |
+| Both outputs divide 4.70, 4.88, 5.06 GHz, 200 mV (`iq_divides`), Q lags (`iq_lags`) | divides, lags | both divide and Q lags at all 12 points | extracted cores | met |
+| Phase of Q against I less 90 degrees, same runs (`iq_phase_error`) | 2 deg | 0.95 deg at ss_hot, 5.06 GHz (0.23 to 0.95) | extracted cores | met |
+| Amplitude of Q against I, same runs (`iq_amplitude_error`) | 0.5 dB | 0.037 dB at ss_hot, 5.06 GHz | extracted cores | met |
+| Same at 4.88 GHz, 8-sample mismatch run at tt (`iq_mismatch_divides`, `iq_mismatch_phase`, `iq_mismatch_amplitude`) | divides, 3 deg, 1 dB | all 8 divide with Q lagging, 2.96 deg, 0.41 dB | extracted cores | met |
+| Supply current, tt (`iq_supply_current`) | 24 mA | 22.0 mA | extracted cores | met |
+| iq_en rising at 10 ns with I locked, 4.70 and 5.06 GHz (`iq_enable`, `iq_enable_divides`) | Q lags, both divide | Q lags and both divide in all 8 runs, no restart | extracted cores | met |
+| Q forced to start leading, 4.88 GHz (`iq_restart`, `iq_restart_divides`, `iq_restart_seen`) | Q lags and divides at the end, a restart seen | Q lags and both divide at the end at all four, 1 or 2 restarts | extracted cores | met |
+| No input (`iq_quiet`) | 20 mV pp on both outputs | 4.9 mV on outq at ss_hot (restart steps) | extracted cores | met |
+| No input, 8-sample mismatch run at ff_cold (`iq_quiet_mismatch`) | 20 mV pp on both outputs | 56.1 mV on outq at ff_cold, 3 of 8 samples over | extracted cores | missed, pending |
+| Test mode with iq_en high: count from the Q output, iq_lag (`iq_test_count`, `iq_test_lag`) | 5 to 7, high | count 6 and iq_lag high at all four | extracted cores, RTL in d_cosim | met |
 | Coupling: Re(j k), \|k\| at fout, round trip (`iq_coupling_sign`, `iq_coupling_size`, `iq_coupling_round_trip`) | 0.1 or more, 0.35, 0.25 | 0.141 at ss_cold, 0.231 at ff_cold, 0.099 at ss_cold | extracted core (AC) | met |
 
 iq_mismatch and iq_quiet's mismatch run take 8 samples, not the 16 of the plan, to save CI time; even so CI is over its aim (runs/ci.md, signoff/pending). At two crossing corners, ss_hot_low and sf_tt, the detector reads a lagging Q as bad and keeps restarting the Q core, so receive mode does not divide there (runs/crossings.md); the four locked corners and the other four crossings are met. With no input in receive mode the detector keeps restarting the Q core, and with mismatch each restart steps the Q output by up to tens of millivolts (doc/notes/iq-quiet-restart-steps.rst).
