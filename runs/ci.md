@@ -19,6 +19,8 @@ Each line is one run of `.ci/run` on a fresh clone on the 8-core development mac
 | 194d2a7 | 3241 s, 332 CPU minutes | rivdiv FAIL: 43 of 48 rows met. The receive mode's mismatch run at tt (divide_iq with iq_en high from the start) ended with Q leading in 3 of 16 samples, iq_quiet_mismatch read up to 56 mV at ff_cold, and iq_test_lag printed no figure (its deck compared with the node vdd, not the supply's value); 4 of 4 planted faults caught; core PASS; crossings PASS; .ci/run exit 1. Other runs shared the machine (receive-mode sweeps, a solver trial, up to 6 more ngspice processes), so the wall time is long |
 | 7dbb2d4 | 3412 s, 377 CPU minutes | rivdiv OPEN: 47 of 48 rows met, the one miss (iq_quiet_mismatch, 56.1 mV at ff_cold) on the pending list; 4 of 4 planted faults caught; core PASS; crossings PASS; .ci/run exit 0. Over the aim of 30 minutes and 200 CPU minutes. Up to 9 more ngspice processes of a mismatch check, a test-mode check and the crossing runs shared the machine for about 25 minutes of it |
 
+The commits after 7dbb2d4 change only the README, the datasheet, the design review, the records in runs/ and the wording of signoff/pending (the same keys), so the run of 7dbb2d4 stands for them.
+
 ## Receive mode's cost
 
 The receive mode was added on top of the run of 3aea90d (1778 s and about 161 CPU minutes). Its idle Q side sits on every transmit run, and it makes a 24 ns divide run about twice as long. On copies of one divide deck at tt run side by side, the detector alone took about 30% of the run, the Q core and its buffer about 15%, and the rest of the Q side (coupling networks and Q bias mirrors) the remainder of the roughly 40% that the whole Q side costs. The receive rows add about 60 CPU minutes, chiefly divide_iq (20 runs of 60 ns), the start and restart benches (12 runs of 60 and 80 ns) and the test mode with iq_en high (4 runs). The quiet and test-mode benches were shortened and KLU adopted (runs/bench_time.md), and iq_mismatch and iq_quiet's mismatch run take 8 samples instead of 16. Even so the run of 7dbb2d4 took 377 CPU minutes, so a 2-core machine would need about three hours, over CI's two hours. Per bench, each run's wall time in that run (from its deck to its log) was summed, 493 minutes over all simulated runs, and scaled by 0.69 so that the sum matches the measured CPU time less about 35 minutes of tests, build, flow and logic; these are estimates, not measured per bench: divide 106 runs, about 101 CPU minutes; model and model_margin 127 runs, about 98; divide_iq, iq_settle and iq_restart 32 runs, about 58; sensitivity 4 bisections of 8 runs, about 31; testmode 12 runs, about 24; prescaler_idle 52 runs, about 20; quiet and iq_quiet 32 runs, about 7; coupling and tia_loop under 1; the flow about 19 on two threads. This is on the pending list.
