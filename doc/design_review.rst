@@ -284,11 +284,11 @@ are from the schematic or the extracted core.
    * - D22
      - The first receive divide bench had iq_en high from the start, so the VCO and both loops came up together, the case of Q1. On the nominal circuits Q always lagged, but in the 16-sample mismatch run at tt (CI run of 194d2a7) 3 samples ended with Q leading inside the 24 ns window and one lagging sample was 3.09 degrees off quadrature, so iq_mismatch failed. The detector restarts such a Q, but not within that window.
      - blocks iq_mismatch as first written; a radio that starts the VCO with iq_en high waits for a restart
-     - divide_iq now follows the receive-mode procedure: iq_en rises at 1 ns with the VCO running, Q grows from the running I through the coupling, and both outputs are read over the last 32 output periods of a 60 ns run. Q then lagged in every mismatch sample run (up to 2.96 degrees off). A simultaneous start is left to the detector, and the sweeps cover it on the nominal circuits only.
+     - divide_iq now follows the receive-mode procedure: iq_en rises at 1 ns with the VCO running, Q grows from the running I through the coupling, and both outputs are read over the last 32 output periods of a 60 ns run. Q then lagged in every mismatch sample run (up to 2.96 degrees off). A simultaneous start is left to the detector, and the sweeps cover it on the nominal circuits only; with mismatch it is on the pending list (doc/notes/iq-simultaneous-start-mismatch.rst).
      - iq_divides, iq_phase_error, iq_amplitude_error, iq_mismatch_divides, iq_mismatch_phase, iq_mismatch_amplitude; runs/iq_start.csv, runs/iq_sign.csv
    * - D23
      - At the crossing corners ss_hot_low (ss, 85 C, 1.71 V, low passives) and sf_tt, the detector on its own bench reads a Q that lags by 90 degrees as bad: iq_lag stays low and it restarts the Q core every period. In rivdiv's receive divide bench the Q output is then restarted inside the window and does not divide there (amplitude -4.1 and -18.8 dB). The four locked corners and the other four crossings read correctly (runs/crossings.md).
      - blocks receive mode at two crossings
-     - Not mended yet. The reading stage (four pairs on one tail into PMOS diode loads, and a push-pull stage with a 2:1 push) is the likely place, since sf and low poly resistance both move its balance; it needs a margin study of that stage over the crossings.
+     - Not mended yet. The reading stage (four pairs on one tail into PMOS diode loads, and a push-pull stage with a 2:1 push) is the likely place, since sf and low poly resistance both move its balance; it needs a margin study of that stage over the crossings (doc/notes/iq-detect-crossing-misread.rst).
      - runs/crossings.md (receive mode); signoff/pending
 
