@@ -19,7 +19,7 @@ Each line is one run of `.ci/run` on a fresh clone on the 8-core development mac
 | 194d2a7 | 3241 s, 332 CPU minutes | rivdiv FAIL: 43 of 48 rows met. The receive mode's mismatch run at tt (divide_iq with iq_en high from the start) ended with Q leading in 3 of 16 samples, iq_quiet_mismatch read up to 56 mV at ff_cold, and iq_test_lag printed no figure (its deck compared with the node vdd, not the supply's value); 4 of 4 planted faults caught; core PASS; crossings PASS; .ci/run exit 1. Other runs shared the machine (receive-mode sweeps, a solver trial, up to 6 more ngspice processes), so the wall time is long |
 | 7dbb2d4 | 3412 s, 377 CPU minutes | rivdiv OPEN: 47 of 48 rows met, the one miss (iq_quiet_mismatch, 56.1 mV at ff_cold) on the pending list; 4 of 4 planted faults caught; core PASS; crossings PASS; .ci/run exit 0. Over the aim of 30 minutes and 200 CPU minutes. Up to 9 more ngspice processes of a mismatch check, a test-mode check and the crossing runs shared the machine for about 25 minutes of it |
 
-The commits after 7dbb2d4 change only the README, the datasheet, the design review, the records in runs/ and the wording of signoff/pending (the same keys), so the run of 7dbb2d4 stands for them.
+The commits after 7dbb2d4 change only the README, the datasheet, the design review, notes, the records in runs/, comments in signoff/rivdiv.toml, the wording of signoff/pending's rows and two own pending rows (crossing_detect, iq_start_mismatch) that no configuration reads, so the run of 7dbb2d4 stands for them. No whole CI run was made on the last commit.
 
 ## Receive mode's cost
 
