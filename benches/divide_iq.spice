@@ -5,15 +5,15 @@ xdut vdd 0 in_p in_n out_p out_n outq_p outq_n trim0 trim1 trim2 test_en iq_en p
 VTEST test_en 0 0
 CPRE pre_clk 0 10f
 
-* Receive mode as the radio enters it: iq_en rises at 1 ns with the VCO
-* running. The Q tails take about 10 ns to come on, Q then grows from the I
+* Receive mode as the radio enters it: iq_en rises at 10 ns with the I loop
+* locked. The Q tails take about 10 ns to come on, Q then grows from the I
 * output through the coupling and settles to quadrature over about 30 ns, so
-* the figures are read over the last 32 output periods of a 60 ns record.
+* the figures are read over the last 32 output periods of a 69 ns record.
 .param iq_start = 0
 .param iq_mode = 1
-.param iq_time = 1n
+.param iq_time = 10n
 
-.tran 4p 60n
+.tran {step_max} 69n
 .save v(in_p) v(in_n) v(out_p) v(out_n) v(outq_p) v(outq_n) v(iq_lag) i(VDD)
 
 .control
@@ -24,8 +24,8 @@ let voutq_diff = v(outq_p) - v(outq_n)
 set wr_singlescale
 set wr_vecnames
 wrdata iq.dat vin_diff vout_diff voutq_diff
-meas tran ivdd avg i(VDD) from=48n to=60n
-meas tran iq_lag_v find v(iq_lag) at=60n
+meas tran ivdd avg i(VDD) from=57n to=69n
+meas tran iq_lag_v find v(iq_lag) at=69n
 let ivdd_ma = -ivdd*1000
 echo "ivdd_ma = $&ivdd_ma"
 echo "iq_lag_v = $&iq_lag_v"

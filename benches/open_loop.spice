@@ -15,28 +15,39 @@ rivdiv loop opened at fb, driven at fout, 3 fout or 5 fout, out loaded by a seco
 VFBP fb_p 0 sin(0.5 {vfb/2*exp(-growth*growth_time)} {fb_harmonic*fin/2} 0 {-growth} {fb_phase})
 VFBN fb_n 0 sin(0.5 {-vfb/2*exp(-growth*growth_time)} {fb_harmonic*fin/2} 0 {-growth} {fb_phase})
 VTEST test_en 0 0
-CPRE pre_clk 0 10f
 
 * rivdiv with its loop opened: the core takes fb from the drive, and a
 * second core's fb holds the out load that the loop return puts there
-XBIAS vdd 0 trim0 trim1 trim2 test_en iq_en iq_en ib_buf ib_mix ib_mixp ib_tia ib_tiap ib_fol ib_pre ib_c2c vgm
+XBIAS vdd 0 trim0 trim1 trim2 test_en iq_en iq_en ib_buf bias_mix bias_mixp bias_tia bias_tiap bias_fol ib_pre ib_c2c vgm
 + ib_bufq ib_mixq ib_mixpq ib_tiaq ib_tiapq ib_folq ib_det bias
 XBUF vdd 0 in_p in_n ib_buf vgm lo_p lo_n input_buffer
 XCORE vdd 0 lo_p lo_n vgm ib_mix ib_mixp ib_tia ib_tiap ib_fol fb_p fb_n out_p out_n tia_p tia_n tia_p tia_n cpl_p cpl_n core
 XPRE vdd 0 out_p out_n dout_p dout_n iq_en ib_pre pre_p pre_n prescaler
-XC2C vdd 0 pre_p pre_n ib_c2c test_en pre_clk cml2cmos
 CWVGM vgm 0 20f
 CWLOP lo_p 0 15f
 CWLON lo_n 0 15f
 
-* the dummy core has its own bias mirrors and a quiet, balanced quad
-XBIASD vdd 0 trim0 trim1 trim2 test_en iq_en iq_en dib_buf dib_mix dib_mixp dib_tia dib_tiap dib_fol dib_pre dib_c2c dvgm
-+ dib_bufq dib_mixq dib_mixpq dib_tiaq dib_tiapq dib_folq dib_det bias
+* The converter is off and loads neither output, so it is left out and its
+* bias line gets a resistor.
+RC2C ib_c2c 0 10k
+
+* core bias lines through current sensors
+VSMIX bias_mix ib_mix 0
+VSMIXP ib_mixp bias_mixp 0
+VSTIA bias_tia ib_tia 0
+VSTIAP ib_tiap bias_tiap 0
+VSFOL bias_fol ib_fol 0
+
+* The dummy core takes copies of the core's bias currents and shares vgm, as
+* the Q core does, with a quiet, balanced quad. Copies in place of a second
+* bias block save a third of the run time.
+FDMIX vdd dib_mix VSMIX 1
+FDMIXP dib_mixp 0 VSMIXP 1
+FDTIA vdd dib_tia VSTIA 1
+FDTIAP dib_tiap 0 VSTIAP 1
+FDFOL vdd dib_fol VSFOL 1
 VLOD dlo 0 1.55
-XDUMMY vdd 0 dlo dlo dvgm dib_mix dib_mixp dib_tia dib_tiap dib_fol out_p out_n dout_p dout_n dtia_p dtia_n dtia_p dtia_n dcpl_p dcpl_n core
-RDUMMYP dib_buf 0 10k
-RDUMMYN dib_pre 0 10k
-RDUMMYC dib_c2c 0 10k
+XDUMMY vdd 0 dlo dlo vgm dib_mix dib_mixp dib_tia dib_tiap dib_fol out_p out_n dout_p dout_n dtia_p dtia_n dtia_p dtia_n dcpl_p dcpl_n core
 
 * The dummy core stands in for the Q core as well: the couplings join the
 * two cores, and the detector sits on both outputs, off as in transmit.
@@ -47,9 +58,9 @@ XDET vdd 0 out_p out_n dout_p dout_n ib_det iq_en dlag q_on iq_detect
 * the seed is not wanted here
 .param seed = 0
 
-* 4 ps steps, as in the divide bench
+* steps as in the divide bench
 .param tstop = 12n
-.tran 4p {tstop}
+.tran {step_max} {tstop}
 .save v(fb_p) v(fb_n) v(out_p) v(out_n)
 
 .control

@@ -9,6 +9,9 @@ import numpy as np
 import pytest
 
 SCRIPT = Path(__file__).resolve().parents[1] / "tools" / "divides.py"
+sys.path.insert(0, str(SCRIPT.parent))
+
+import divides  # noqa: E402
 HEADER = " time            v(in_p)-v(in_n) v(out_p)-v(out_n)"
 
 
@@ -231,3 +234,28 @@ def test_record_columns_by_label(tmp_path):
     assert list(third) == [3, 6, 9]
     with pytest.raises(divides.RecordError, match="4 columns, need time and a"):
         divides.read_record(record, ("time", "a"), exact=True)
+
+
+def test_crossing_just_before_the_window_end_counts():
+    # 8 ps points offset by 3 ps, and an output crossing 2 ps before the
+    # window's end, between the last point inside and the first after it
+    fin, step, start, periods = 5e9, 8e-12, 8e-9, 32
+    stop = start + periods * 2.0 / fin
+    time = np.arange(int(24e-9 / step)) * step + 3e-12
+    vin = 0.2 * np.sin(2 * np.pi * fin * time)
+    crossing = stop - 2e-12
+    vout = 0.3 * np.sin(2 * np.pi * fin / 2 * (time - crossing))
+    found = divides.measure(time, vin, vout, start, periods)
+    assert found["crossings"] == periods
+    assert found["divides"] == 1
+
+
+def test_crossing_just_after_the_window_end_is_left_out():
+    fin, step, start, periods = 5e9, 8e-12, 8e-9, 32
+    stop = start + periods * 2.0 / fin
+    time = np.arange(int(24e-9 / step)) * step + 3e-12
+    vin = 0.2 * np.sin(2 * np.pi * fin * time)
+    crossing = stop + 2e-12
+    vout = 0.3 * np.sin(2 * np.pi * fin / 2 * (time - crossing))
+    found = divides.measure(time, vin, vout, start, periods)
+    assert found["crossings"] == periods

@@ -24,14 +24,17 @@ def output(time, fin, phase, swing, ratio=2.0, feed_phase=1.1):
 
 
 def make_record(path, fin=4.88e9, length=24e-9, lag_deg=90.0, swing_i=0.6, swing_q=0.6,
-                ratio_q=2.0, swap=False, flip_at=None, repeat_last=False, seed=1):
+                ratio_q=2.0, swap=False, flip_at=None, repeat_last=False, seed=1, step=None):
     """Write a record like the bench's wrdata: 200 mV input sine, I and Q outputs
     with Q lag_deg behind I at fout, and time steps of 0.5 to 4 ps drawn at
-    random. After flip_at, Q moves by 180 degrees."""
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(0.5e-12, 4e-12, size=int(length / 0.5e-12) + 10)
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    time = time[time <= length]
+    random, or all of one step. After flip_at, Q moves by 180 degrees."""
+    if step is None:
+        rng = np.random.default_rng(seed)
+        steps = rng.uniform(0.5e-12, 4e-12, size=int(length / 0.5e-12) + 10)
+        time = np.concatenate(([0.0], np.cumsum(steps)))
+        time = time[time <= length]
+    else:
+        time = np.arange(int(round(length / step)) + 1) * step
 
     vin = 0.2 * np.sin(2 * np.pi * fin * time)
     out_i = output(time, fin, 0.4, swing_i)
@@ -175,6 +178,21 @@ def test_last_window_reads_the_end(tmp_path):
     assert result["q_lags"] == 1
     assert result["phase_error_deg"] < 0.05
     assert result["iq_divides"] == 1
+
+
+def test_last_window_at_any_record_end():
+    # 8 ps points and record ends at every point of one output period, so that
+    # in some of them a Q crossing falls just before the window's end
+    fin, step = 4.70e9, 8e-12
+    time = np.arange(int(round(70e-9 / step)) + 1) * step
+    vin = 0.2 * np.sin(2 * np.pi * fin * time)
+    out_i = output(time, fin, 0.4, 0.6)
+    out_q = output(time, fin, 0.4 - np.pi / 2, 0.6, feed_phase=2.3)
+    ends = np.searchsorted(time, 69e-9) + np.arange(int(2 / fin / step) + 1)
+    for end in ends:
+        found = iq.measure(time[:end + 1], vin[:end + 1], out_i[:end + 1], out_q[:end + 1],
+                           0.0, 32, last=True)
+        assert found["divides_i"] and found["divides_q"], time[end]
 
 
 def test_last_window_spans_the_flip(tmp_path):

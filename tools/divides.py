@@ -151,10 +151,11 @@ def measure(time, vin, vout, start, periods):
     level = float(np.mean(vout[inside]))
 
     # Search from one period early so that a crossing just after the start is
-    # already armed.
-    searched = (time >= start - target) & (time <= stop)
+    # already armed, and on past the stop so that a crossing between the last
+    # point inside and the first point after is still found.
+    searched = (time >= start - target) & (time <= stop + target)
     crossings = rising_crossings(time[searched], vout[searched], level, HYSTERESIS * swing)
-    crossings = crossings[crossings >= start]
+    crossings = crossings[(crossings >= start) & (crossings <= stop)]
 
     result = {"fin": fin, "swing_mv": swing * 1e3, "crossings": len(crossings)}
     if len(crossings) < 2:

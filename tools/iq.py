@@ -15,9 +15,10 @@ LABELS = ("time", "vin", "vout", "voutq")
 # Below this fout amplitude (peak) the phase of an output means nothing.
 PHASOR_FLOOR_MV = 1.0
 
-# The window of --last is shortened by this share of an output period, so
-# that the window that divides.measure derives from its own fin still fits.
-LAST_GUARD = 0.01
+# The window of --last ends this share of an output period before the record
+# does. Its own fin must still fit, and a crossing just before the window's end
+# needs a point after it.
+LAST_GUARD = 0.1
 
 
 class NoSwingError(divides.RecordError):
