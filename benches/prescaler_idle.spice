@@ -32,7 +32,11 @@ Ikick3 xpre.q3_n xpre.q3_p pwl(0 0 10n 0 10.05n 5u 10.3n 5u 10.35n -5u 10.6n -5u
 
 .control
 set num_threads=1
-tran 5p 100n 0 5p
+
+* The 50 ps cap gives ten steps a period of the fastest free-running first
+* stage seen (1.9 GHz, with no offset). A still circuit needs no finer step,
+* and trapezoidal steps keep a growing mode growing (runs/bench_time.md).
+tran 5p 100n 0 50p
 
 * rising edges in the last 60 ns, at pre_clk and at the first stage
 let threshold = vdd/2

@@ -57,13 +57,20 @@ aresults [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 d_done d_pass]
 +        [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 q_done q_pass] bridge_out
 
 .csparam vhalf={vdd/2}
+.csparam vin={vin}
 
 .control
 set num_threads=1
 
 * The 10 ps step cap moves the pre_clk edges by about 1 ps against 5 ps, and
 * no pre_clk edge comes within 0.6 ns of a window edge (runs/bench_time.md).
-tran 2p 130n 0 10p
+* With no drive the circuit sits still, so it gets the 50 ps cap of the
+* prescaler_idle bench, which still catches a free-running prescaler.
+if vin gt 0
+  tran 2p 130n 0 10p
+else
+  tran 2p 130n 0 50p
+end
 
 * figures from the bits at the end
 let last = length(time) - 1

@@ -1,4 +1,4 @@
-# Run time of the quiet and testmode benches
+# Run time of the quiet, testmode and prescaler_idle benches
 
 Every run below is on the extracted core at the recorded trim codes, with the bias block, input buffers, coupling networks, detector, prescaler and converter from their schematics (signoff labels the rows "on the schematic", but each run's cells.spice holds the extracted core). The old figures are from `signoff sim signoff/rivdiv.toml quiet --corner tt,ss_cold,ss_hot,ff_cold --samples 0`, `signoff sim signoff/rivdiv.toml quiet --corner ff_cold` (for the 16 samples) and `signoff sim signoff/rivdiv.toml testmode --corner tt,ss_cold,ss_hot,ff_cold --samples 0` on commit 4263642, the new ones from `signoff sim signoff/rivdiv.toml quiet` (every corner and the 16 ff_cold samples) and the same testmode command on the working tree of this change. All ran with `-j 2` on the shared 8-core machine and with the same working copy of circuits/iq_detect.spice, which is not yet committed.
 
@@ -89,6 +89,88 @@ User CPU time of one run at tt, from `/usr/bin/time ngspice -b run.sp` on copies
 | testmode, 200 mV | 239 s | 118 s |
 
 The `signoff sim` commands above took 882 s of user time for the four old quiet runs and 364 s for all twenty new ones (four corners and the 16 ff_cold samples), and 1466 s against 838 s for the eight testmode runs. CI runs the quiet bench 24 times (with the planted start-up fault) and testmode 8 times, so these two changes should save about 95 CPU minutes of a CI run. A whole CI run has not been made on this change.
+
+## Prescaler idle and testmode with no input
+
+Both benches sit still for most of their run when nothing drives them, yet prescaler_idle capped every step at 5 ps (`tran 5p 100n 0 5p`, 20038 steps) and testmode at 10 ps whatever the drive. prescaler_idle now runs `tran 5p 100n 0 50p` (2045 steps). testmode takes the 50 ps cap when vin is 0 and keeps `tran 2p 130n 0 10p` for any drive, chosen in its control block from a `.csparam` of vin, so the 200 mV rows run exactly the deck they ran before.
+
+The old figures are from the tree of commit 7c05daf, the new ones from the working tree of this change. Commands, each run once on both trees:
+
+- `signoff sim signoff/rivdiv.toml prescaler_idle --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 1`
+- `signoff sim signoff/rivdiv.toml prescaler_idle --corner tt,ss_hot,ff_cold -j 1` (the three corner runs and the 16 samples of prescaler_idle_mismatch at each)
+- `signoff sim signoff/rivdiv.toml testmode --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 1` (200 mV, 0 mV and the receive-mode point at each corner)
+- `signoff sim signoff/crossings.toml prescaler_idle -j 1` (ff_hot_low)
+
+The prescaler is simulated from its schematic and the core is the extracted one.
+
+### Why a plain cap
+
+A growing mode of the circuit grows under trapezoidal steps of any size, but more slowly than in the circuit when the step is long against its period. For a mode at angular frequency w and step h the growth rate drops by the factor 1 + (w h / 2)^2. The fastest free-running first stage we have seen toggles at 1.9 GHz, where a 50 ps step costs about 8% of the growth rate and a 1 ns step a factor of 37. The step must stay bounded from the first kick to the end of the count, which is nearly the whole run in both benches, so a cap does the job and a pacing sine buys nothing. We tried one anyway, on copies of the tt run decks.
+
+| Step control, tt | prescaler_idle steps, CPU | testmode 0 mV steps, CPU |
+|---|---|---|
+| old cap (5 ps, 10 ps) | 20038, 19.8 s | 13251, 88.1 s |
+| 50 ps cap | 2045, 3.2 s | 3006, 19.3 s |
+| 1 ns cap and a 4 GHz sine on a node of its own (from 0 in prescaler_idle, from 30 ns in testmode) | 2973, 5.2 s | 6777, 60.1 s |
+| 1 ns cap, truncation error alone | 170, 1.6 s | 657, 6.9 s |
+
+Each run in this table had one other run of ours beside it, so its CPU time is rougher than those under Run time below. The sine held the step to at most 49 ps in prescaler_idle but to 29 ps in the whole rivdiv, so it costs more than the plain cap there. The 1 ns cap still caught the zero-offset prescaler below, but we did not take it, for the reason above.
+
+### A free-running prescaler is still caught
+
+In scratch copies of the tree the first stage was made to free-run with no LO. With no offset, Xrbiasn and Xrbiasqn of circuits/prescaler.spice were tied to bias_hi instead of bias_lo. With a reduced offset, Xmreplica_lo3 to Xmreplica_lo6 were removed, so one replica faces two instead of six. Every run is at tt.
+
+| Scratch prescaler | Bench | Old cap | 50 ps cap |
+|---|---|---|---|
+| no offset | prescaler_idle, pre_edges and stage1_edges | 14 and 114 | 14 and 114 |
+| no offset | testmode, 0 mV, done, count, pass | 1, 10, 0 | 1, 9, 0 |
+| no offset | testmode, 0 mV, iq_en high, done, count, pass | 1, 10, 0 | 1, 9, 0 |
+| one replica against two | prescaler_idle, pre_edges and stage1_edges | 9 and 64 | 8 and 65 |
+| one replica against three | prescaler_idle, pre_edges and stage1_edges | 0 and 0 | 0 and 0 |
+
+The no-offset runs are `signoff sim` of prescaler_idle at tt and of testmode at tt with `--at vin=0` on the scratch tree, with the old and then the new decks. The other two rows are `ngspice -b` on copies of the tt run deck with the replicas removed from its cells.spice and signoff's .spiceinit beside it. One replica against two free-runs at 1.1 GHz, the weaker case, and is caught at both caps. One against three holds at both.
+
+### Figures on the real circuit
+
+| Corner | pre_edges, old / new | stage1_edges, old / new | Steps, old / new |
+|---|---|---|---|
+| tt | 0 / 0 | 0 / 0 | 20038 / 2045 |
+| ss_cold | 0 / 0 | 0 / 0 | 20038 / 2045 |
+| ss_hot | 0 / 0 | 0 / 0 | 20038 / 2045 |
+| ff_cold | 0 / 0 | 0 / 0 | 20038 / 2045 |
+| ff_hot_low (signoff/crossings.toml) | 0 / 0 | 0 / 0 | 20038 / 2045 |
+
+All 48 samples of prescaler_idle_mismatch printed pre_edges 0 and stage1_edges 0 with both decks, and spec/values.csv is the same file for both runs. The new runs took 2045 or 2046 steps.
+
+The chain starts from its balanced operating point and falls into one of its held states, and which one depends on roundoff, so on the step. In 14 of the 56 runs above (tt, ss_cold and ff_cold of the corner command, tt and ff_cold again in the mismatch command, 8 of the 48 samples, and ff_hot_low) the first stage or pre_clk came to rest in the other state. The held first-stage difference kept its size to five digits (0.34034 V at tt, 0.37813 V at ss_cold, 0.40675 V at ss_hot, 0.32224 V at ff_cold). No row reads pre_clk_max, stage1_min or stage1_max, which show it.
+
+| Corner, drive | done, count, pass, iq_lag, old / new | Steps, old / new |
+|---|---|---|
+| tt, 200 mV | 1, 6, 1, 0 / 1, 6, 1, 0 | 13264 / 13264 |
+| ss_cold, 200 mV | 1, 6, 1, 0 / 1, 6, 1, 0 | 13247 / 13247 |
+| ss_hot, 200 mV | 1, 6, 1, 0 / 1, 6, 1, 0 | 13260 / 13260 |
+| ff_cold, 200 mV | 1, 6, 1, 0 / 1, 6, 1, 0 | 13762 / 13762 |
+| tt, 0 mV | 1, 0, 0, 0 / 1, 0, 0, 0 | 13251 / 3006 |
+| ss_cold, 0 mV | 1, 0, 0, 0 / 1, 0, 0, 0 | 13249 / 3023 |
+| ss_hot, 0 mV | 1, 0, 0, 0 / 1, 0, 0, 0 | 13255 / 3003 |
+| ff_cold, 0 mV | 1, 0, 0, 0 / 1, 0, 0, 0 | 13247 / 3004 |
+| tt, 200 mV, iq_en high | 1, 6, 1, 1 / 1, 6, 1, 1 | 13283 / 13283 |
+| ss_cold, 200 mV, iq_en high | 1, 6, 1, 1 / 1, 6, 1, 1 | 13249 / 13249 |
+| ss_hot, 200 mV, iq_en high | 1, 6, 1, 1 / 1, 6, 1, 1 | 13264 / 13264 |
+| ff_cold, 200 mV, iq_en high | 1, 6, 1, 1 / 1, 6, 1, 1 | 14295 / 14295 |
+
+The driven runs took the same number of steps as before at every point.
+
+### Run time
+
+User CPU time of one run at tt, from `/usr/bin/time ngspice -b run.sp` on copies of the run decks that signoff wrote above, with signoff's .spiceinit beside them. The old and new run of each bench ran side by side and nothing else of ours.
+
+| Bench, run at tt | Old | New |
+|---|---|---|
+| prescaler_idle | 21.2 s | 3.3 s |
+| testmode, 0 mV | 61.3 s | 18.8 s |
+
+The `signoff sim` commands above took 60.0 s of user time against 13.9 s for the four prescaler_idle corners, 1008.7 s against 151.8 s for the 51 runs of the mismatch command, and 1387.0 s against 1052.7 s for the twelve testmode points. Eight of those twelve are unchanged, so most of the testmode difference is the load of the shared machine. CI runs prescaler_idle 52 times in signoff/rivdiv.toml and once in signoff/crossings.toml, and testmode's 0 mV point 4 times. At the rates of the mismatch command and of the tt runs above that is about 15 and 3 CPU minutes less a CI run. A whole CI run has not been made on this change.
 
 ## Solver options
 
