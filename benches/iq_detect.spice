@@ -4,7 +4,8 @@ iq_detect: quadrature sign reading and Q restarts from sine outputs
 
 * case: 1 Q lags by 90 degrees, 2 Q leads, 3 no Q (held at its DC level),
 * 4 Q lags with phase_error more, 5 Q leads until t_switch and lags after,
-* 6 Q grows lagging from iq_en (the other cases run Q throughout)
+* 6 Q grows lagging from iq_en (the other cases run Q throughout), 7 neither
+* I nor Q (both held at their DC level, the receive mode with no VCO)
 .param case = 1
 .param fout = 2.44e9
 .param cm = 0.55
@@ -25,12 +26,13 @@ VSS vss 0 0
 .param q_lag = {-degree*(case == 4 ? 90 + phase_error : 90)}
 .param q_early = {case == 2 || case == 5 ? 90*degree : q_lag}
 .param q_late = {case == 2 ? 90*degree : q_lag}
-.param q_amp = {case == 3 ? 0 : vpp/4}
+.param i_amp = {case == 7 ? 0 : vpp/4}
+.param q_amp = {case == 3 || case == 7 ? 0 : vpp/4}
 .param t_grow = {case == 6 ? t_en : -1u}
 
 * I and Q outputs, each side through 50 ohm as the followers give them
-VIP i_src_p 0 dc {cm} sin({cm} {vpp/4} {fout})
-VIN i_src_n 0 dc {cm} sin({cm} {-vpp/4} {fout})
+VIP i_src_p 0 dc {cm} sin({cm} {i_amp} {fout})
+VIN i_src_n 0 dc {cm} sin({cm} {-i_amp} {fout})
 BQP q_src_p 0 v = {cm} + {q_amp}*(time < {t_grow} ? 0 : 1 - exp(({t_grow} - time)/2n))*sin(2*pi*{fout}*time + (time < {t_switch} ? {q_early} : {q_late}))
 BQN q_src_n 0 v = {cm} - {q_amp}*(time < {t_grow} ? 0 : 1 - exp(({t_grow} - time)/2n))*sin(2*pi*{fout}*time + (time < {t_switch} ? {q_early} : {q_late}))
 RIP i_src_p i_p 50

@@ -7,11 +7,11 @@ Cwbias ib_det vss 10f
 
 * input gate level
 * The level hangs from vdd like the latch outputs, so the sampling pairs keep
-* their drain room at 1.71 V. q_p sits 25 mV above the other three gates, so
-* a Q with no swing reads "Q high at the I edge", which is a leading Q.
+* their drain room at 1.71 V. i_p and q_p sit 25 mV above the n gates, so a
+* still output reads "high" in every latch that takes it as data.
 Xmsink vb ib_det vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one unit, 50 uA
 Xrtop vdd vb_hi vss sky130_fd_pr__res_high_po w=1.41 l=34  $ 8.1 kohm, gates about 0.45 V below vdd
-Xroff vb_hi vb vss sky130_fd_pr__res_high_po w=1.41 l=1  $ 0.5 kohm, 25 mV offset on q_p
+Xroff vb_hi vb vss sky130_fd_pr__res_high_po w=1.41 l=1  $ 0.5 kohm, 25 mV offset on i_p and q_p
 Cwvb vb vss 3f
 Cwvb_hi vb_hi vss 3f
 
@@ -23,7 +23,7 @@ Xcip i_p gi_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ about 100 fF against 15 fF o
 Xcin i_n gi_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ matched to Xcip
 Xcqp q_p gq_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ matched to Xcip
 Xcqn q_n gq_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ matched to Xcip
-Xrip vb gi_p vss sky130_fd_pr__res_high_po w=0.35 l=28  $ 26 kohm, corner near 50 MHz
+Xrip vb_hi gi_p vss sky130_fd_pr__res_high_po w=0.35 l=28  $ 26 kohm, corner near 50 MHz
 Xrin vb gi_n vss sky130_fd_pr__res_high_po w=0.35 l=28  $ matched to Xrip
 Xrqp vb_hi gq_p vss sky130_fd_pr__res_high_po w=0.35 l=28  $ matched to Xrip
 Xrqn vb gq_n vss sky130_fd_pr__res_high_po w=0.35 l=28  $ matched to Xrip
@@ -36,40 +36,59 @@ Cwgin gi_n vss 2f
 Cwgqp gq_p vss 2f
 Cwgqn gq_n vss 2f
 
-* sampling flip-flops, each clocked by the rising edge of the other output
-* lead_p is high when Q is high at the I edge, lag_p when I is high at the Q edge
-Xsample_q vdd vss gq_p gq_n gi_n gi_p lead_p lead_n ib_det cml_dff wd=2 wl=1 wc=4 units=1 lr=25  $ 50 uA a latch, 0.3 V swing; a small regenerative pair and load keep the latch open on a weak clock
-Xsample_i vdd vss gi_p gi_n gq_n gq_p lag_p lag_n ib_det cml_dff wd=2 wl=1 wc=4 units=1 lr=25  $ same as Xsample_q
+* sampling latches
+* Each latch is open while the output on its clock pins is low and holds from
+* that output's rising edge. lead_p is high when Q is high at the I edge, so
+* a leading Q, or a Q with no swing, reads bad.
+* Xidle_i takes I as both clock and data, so it is open only while its data
+* is low. With I running it stays low (idle_n high). With I still it reads the
+* i_p offset and goes high within a few nanoseconds. We gate the restart with
+* this latch rather than an envelope detector, because at 300 mV pp a
+* rectifier on the I gates moves its current by a few tens of percent, while
+* the latch switches fully.
+* Xsample_i and Xidle_q are not read. They are load copies that give outq one
+* latch clock and one latch data input, as out has.
+Xsample_q vdd vss gq_p gq_n gi_n gi_p lead_p lead_n ib_det cml_latch wd=2 wl=1 wc=4 units=1 lr=25  $ 50 uA, 0.3 V swing; a small regenerative pair and load keep the latch open on a weak clock
+Xidle_i vdd vss gi_p gi_n gi_n gi_p idle_p idle_n ib_det cml_latch wd=2 wl=1 wc=4 units=1 lr=30  $ 7 kohm, 0.36 V swing, so it holds low at ss, 85 C and low poly resistance
+Xsample_i vdd vss gi_p gi_n gq_n gq_p lag_p lag_n ib_det cml_latch wd=2 wl=1 wc=4 units=1 lr=25  $ same as Xsample_q
+Xidle_q vdd vss gq_p gq_n gq_n gq_p qidle_p qidle_n ib_det cml_latch wd=2 wl=1 wc=4 units=1 lr=30  $ same as Xidle_i
 Cwlead_p lead_p vss 3f
 Cwlead_n lead_n vss 3f
+Cwidle_p idle_p vss 3f
+Cwidle_n idle_n vss 3f
 Cwlag_p lag_p vss 3f
 Cwlag_n lag_n vss 3f
+Cwqidle_p qidle_p vss 3f
+Cwqidle_n qidle_n vss 3f
 
-* agreement stage
-* Four gates share one tail, so the good side takes the whole current only
-* when both flip-flops read a lagging Q. One flip-flop each way splits it, and
-* the 2:1 push against pull reads that as bad.
-Xmtail tail ib_det vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 100 uA, two units
-Xmgood_q good lead_n tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the converter's input pair
-Xmgood_i good lag_p tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to Xmgood_q
-Xmbad_q bad lead_p tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to Xmgood_q
-Xmbad_i bad lag_n tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to Xmgood_q
-Xmload_good good good vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt diode, low drop
-Xmload_bad bad bad vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to Xmload_good
+* reading stage
+* Both latches steer one tail, and Xidle_i's pair is the wider, so it takes
+* most of the tail. A still I sends that share to the good side, which
+* outweighs a dead Q's share on the bad side. A running I dumps it, and the Q
+* reading decides. The 1:1 push and pull then read good above half.
+Xmtail tail ib_det vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 50 uA, one unit
+Xmrest good idle_p tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice Xmgood
+Xmrun vdd idle_n tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twice Xmrest, so a weak running reading still dumps the share
+Xmgood good lead_n tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as the converter's input pair
+Xmbad bad lead_p tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to Xmgood
+Xmload_good good good vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide lvt diode, so the pairs keep their drain room at ss and 1.71 V
+Xmload_bad bad bad vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to Xmload_good
 Cwtail tail vss 2f
 Cwgood good vss 2f
 Cwbad bad vss 2f
 
 * static output, x high when the reading is bad
-Xmpush x bad vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice Xmload_bad
-Xmcopy mirror good vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1:1 copy of Xmload_good
-Xmmirror mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 um at 100 uA, little load on x
+Xmpush x bad vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:1 copy of Xmload_bad
+Xmcopy mirror good vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:1 copy of Xmload_good
+Xmmirror mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 um at 50 uA, little load on x
 Xmpull x mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to Xmmirror
 Xmhold x iq_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ holds x high with iq_en low, so no gate below floats
 Cwmirror mirror vss 2f
 Cwx x vss 3f
 
 * iq_lag
+* With no I edges the reading is good, so iq_lag is high and the Q core
+* stays on, quiet like the I core.
 Xmlag_p iq_lag x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the pad line
 Xmlag_n iq_lag x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half of Xmlag_p
 Cwiq_lag iq_lag vss 5f
