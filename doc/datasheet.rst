@@ -338,13 +338,14 @@ named otherwise:
      - extracted
      - runs/iq_sensitivity.csv
 
-With no input the detector keeps restarting the Q core, and with mismatch
-each restart steps the Q output differentially by up to tens of millivolts,
-so iq_quiet_mismatch is not met (doc/notes/iq-quiet-restart-steps.rst). At
-the crossing corners ss_hot_low and sf_tt the detector reads a lagging Q as
-bad and keeps restarting it, so receive mode does not divide there
-(runs/crossings.md); receive mode is therefore not yet specified at those
-crossings. The
+The figures above are from the CI run. The detector changed after it
+(commit 80fd019): it restarts the Q core only while I has edges, so with no
+VCO the Q core stays on, and iq_quiet_mismatch reads 5.47 mV at worst,
+although one sample is still restarted (doc/notes/iq-quiet-restart-steps.rst).
+At the crossing corners ss_hot_low and sf_tt receive mode now divides with
+Q lagging, but at ss_hot_low the phase and amplitude errors are over the
+crossing rows' limits (runs/crossings.md), so receive mode is not yet
+specified at those crossings. The
 sign sweep (``make iq-sign``, 32 runs) and the start sweep (``make
 iq-start``, 16 runs) ended with Q lagging and both outputs dividing in every
 run, on commit 073521e (runs/iq_sign.csv, runs/iq_start.csv).

@@ -5,7 +5,7 @@ The plan was reviewed twice before design work, by reviewers who saw only the
 requirements and the plan and worked concrete cases through it. Each finding
 below has the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it now. R1 to R10 come from the first review, S1
-to S4 from the second. D1 to D23 were found during the design and are kept
+to S4 from the second. D1 to D24 were found during the design and are kept
 here in the same form. V1 to V9 come from the review of the changed loop:
 after the first cut missed at ff_cold, the changed loop plan was given, with
 the specification alone, to one reviewer who had no part in it and ran no
@@ -287,8 +287,13 @@ are from the schematic or the extracted core.
      - divide_iq now follows the receive-mode procedure: iq_en rises at 1 ns with the VCO running, Q grows from the running I through the coupling, and both outputs are read over the last 32 output periods of a 60 ns run. Q then lagged in every mismatch sample run (up to 2.96 degrees off). A simultaneous start is left to the detector, and the sweeps cover it on the nominal circuits only; with mismatch it is on the pending list (doc/notes/iq-simultaneous-start-mismatch.rst).
      - iq_divides, iq_phase_error, iq_amplitude_error, iq_mismatch_divides, iq_mismatch_phase, iq_mismatch_amplitude; runs/iq_start.csv, runs/iq_sign.csv
    * - D23
-     - At the crossing corners ss_hot_low (ss, 85 C, 1.71 V, low passives) and sf_tt, the detector on its own bench reads a Q that lags by 90 degrees as bad: iq_lag stays low and it restarts the Q core every period. In rivdiv's receive divide bench the Q output is then restarted inside the window and does not divide there (amplitude -4.1 and -18.8 dB). The four locked corners and the other four crossings read correctly (runs/crossings.md).
+     - At the crossing corners ss_hot_low (ss, 85 C, 1.71 V, low passives) and sf_tt, the detector on its own bench read a Q that lags by 90 degrees as bad: iq_lag stayed low and it restarted the Q core every period. In rivdiv's receive divide bench the Q output was then restarted inside the window and did not divide there (amplitude -4.1 and -18.8 dB). The four locked corners and the other four crossings read correctly (runs/crossings.md).
      - blocks receive mode at two crossings
-     - Not mended yet. The reading stage (four pairs on one tail into PMOS diode loads, and a push-pull stage with a 2:1 push) is the likely place, since sf and low poly resistance both move its balance; it needs a margin study of that stage over the crossings (doc/notes/iq-detect-crossing-misread.rst).
-     - runs/crossings.md (receive mode); signoff/pending
+     - The reading stage's 2 um PMOS diodes took about 1.0 V at ss and 85 C with the whole 100 uA, which left the good pairs 0.07 V (0.03 V at sf_tt) of drain room, so they ran in triode and the bad side kept too much current. The stage now runs at 50 uA into 4 um lvt diodes (0.26 V of drain room at ss_hot_low) with 1:1 push and pull (doc/notes/iq-detect-crossing-misread.rst). On commit 80fd019 the detector bench reads cases 1, 2, 3 and 7 correctly at all six crossings (schematic), and divide_iq divides with Q lagging at ss_hot_low and sf_tt (extracted cores). At ss_hot_low the phase and amplitude errors (2.81 degrees, -1.26 dB) are still over the crossing rows' limits and were not analysed.
+     - crossing_detect rows of benches/crossings.toml; runs/crossings.md (receive mode)
+   * - D24
+     - With iq_en high and no VCO the detector read "no Q edges" and restarted the Q core every 24 to 52 ns. Each restart steps the Q output's common mode, and the loops' mismatch turned that into up to 56 to 62 mV pp differential at ff_cold (iq_quiet_mismatch, CI run of 194d2a7), against 20 mV. Turning off only the Q mixer in a restart was worse (doc/notes/iq-quiet-restart-steps.rst).
+     - blocks iq_quiet_mismatch
+     - The detector restarts the Q core only while I has edges. A latch clocked by I with I as its data (Xidle_i) is open only while its data is low, so it reads "I still" only with no I edges, and then steers most of the reading tail to the good side, so q_on stays high and iq_lag reads high. Holding the I-clocked flip-flop at "lag" did not work, because a latch with a still clock reads its data's DC level (doc/notes/iq-detect-still-clock.rst). The two flip-flops became four latches, so the count stays at 60 transistors. On commit 80fd019 iq_quiet reads 0.0007 to 0.0020 mV with no restart at the four corners, and iq_quiet_mismatch 5.47 mV at worst (8 samples at ff_cold, extracted cores). In one of those samples Xidle_i's own offset outweighs the 25 mV on i_p and the Q core is still restarted with no VCO, so a larger offset there is the next step (doc/notes/iq-quiet-restart-steps.rst).
+     - iq_quiet at every corner, iq_quiet_mismatch; the detector bench's case 7 (no I, no Q) and cases 1 to 6 at every corner
 

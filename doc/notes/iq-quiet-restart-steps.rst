@@ -21,8 +21,29 @@ common mode stays (samples 1 to 8 at ff_cold, same bench): 3 of 8 over, up to
 mismatch current now steps through the TIA's feedback resistors. This was
 reverted.
 
-The cause is a restart with no I edges at all, which serves no purpose. The
-next step is to let the detector restart the Q core only while I has edges,
-for example by taking the dead-Q reading from the flip-flop clocked by I
-alone and holding that flip-flop's output at "lag" when its clock is still.
-That has not been built, so iq_quiet_mismatch is on the pending list.
+The cause is a restart with no I edges at all, which serves no purpose.
+
+Third attempt, restarts only while I has edges. A latch that takes I as
+both clock and data (Xidle_i) reads "I still" when the VCO is off, and it
+then steers most of the reading stage's tail to the good side, so the
+reading is good, iq_lag is high and q_on stays high. The Q core keeps its
+tails on and sits quiet like the I core. While I runs the latch stays low,
+its share is dumped and the Q reading decides as before, so a dead or
+leading Q is still restarted with the same timing. Holding the I-clocked
+flip-flop at "lag" once its clock stopped was tried first and did not hold
+(doc/notes/iq-detect-still-clock.rst).
+
+Runs on commit 80fd019 (extracted cores, the other blocks from their
+schematics), with the bench's read window now 10 to 70 ns, longer than the
+slowest restart period:
+``signoff sim signoff/rivdiv.toml iq_quiet --corner tt,ss_cold,ss_hot,ff_cold
+--samples 0`` gave 0.0007 to 0.0020 mV pp on both outputs and no restart at
+any corner (the first cut read 4.4 to 4.9 mV on outq). The 8 samples at
+ff_cold (``--corner ff_cold``, the row's samples) gave 0.0007 to 0.0008 mV
+and no restart in seven samples. Sample 4 read 5.47 mV on outq and was
+restarted four times, because there Xidle_i's own offset outweighs the
+25 mV on i_p: at rest idle_n sat 0.16 V above idle_p, the reading of a
+running I. iq_quiet_mismatch is met (5.47 mV against 20 mV), but the
+restart with no VCO is not gone in every sample. A larger offset on i_p
+(about 50 mV, which shifts the I clock's crossing by about 23 degrees at
+300 mV pp) or a larger Xidle_i is the next step, and neither was run.

@@ -4,7 +4,7 @@ rivdiv is a regenerative (Miller) divide-by-two for the 2.4 GHz radio, on SKY130
 
 The VCO drives the switching quad of a Gilbert mixer through a CML input buffer. The mixer's output current goes into a shunt-feedback transimpedance stage (TIA) in the Cherry-Hooper manner, and two source followers drive the output. The loop returns from the followers to the mixer's transconductance pair through MIM capacitors, and the pair's gates are biased through high-poly resistors, because no follower output reaches the pair's gate level at 1.71 V, slow and cold. With no VCO input the quad is balanced, the loop has no gain and the output stays still.
 
-The Q loop is a second input buffer and a second drawn core, with lo_p and lo_n swapped at its quad. A Miller loop has two lock states half an output period apart, and crossing the LO moves that pair by a quarter period, so Q settles 90 degrees from I with a sign that the loop alone leaves to chance. Each core's output feeds the other core's TIA input (its cpl pins) through a coupling network, a 1.3 kohm poly resistor behind a DC-blocking MIM, straight from I into Q and crossed from Q into I. The TIA's transimpedance H lags by 92 to 136 degrees at fout, so a resistive coupling favours Q lagging (runs/coupling.md). The radio raises iq_en with the VCO running, so Q grows from the running I output. Q leading is a stable state as well, so a detector (iq_detect, two CML flip-flops crosswise on the outputs and a one-shot of kit devices) turns the Q core's tails off for 8 to 18 ns whenever it reads Q leading or sees no Q edges, and lets Q grow again from I. iq_lag tells the tester the sign.
+The Q loop is a second input buffer and a second drawn core, with lo_p and lo_n swapped at its quad. A Miller loop has two lock states half an output period apart, and crossing the LO moves that pair by a quarter period, so Q settles 90 degrees from I with a sign that the loop alone leaves to chance. Each core's output feeds the other core's TIA input (its cpl pins) through a coupling network, a 1.3 kohm poly resistor behind a DC-blocking MIM, straight from I into Q and crossed from Q into I. The TIA's transimpedance H lags by 92 to 136 degrees at fout, so a resistive coupling favours Q lagging (runs/coupling.md). The radio raises iq_en with the VCO running, so Q grows from the running I output. Q leading is a stable state as well, so a detector (iq_detect, CML latches clocked crosswise by the outputs and a one-shot of kit devices) turns the Q core's tails off for 8 to 18 ns whenever I has edges and it reads Q leading or sees no Q edges, and lets Q grow again from I. iq_lag tells the tester the sign. With no VCO the detector reads a still I, leaves the Q core on and holds iq_lag high.
 
 ```
  in_p/in_n (VCO through 50 ohm)
@@ -71,7 +71,7 @@ Receive mode (iq_en high). The divide_iq bench raises iq_en at 1 ns with the VCO
 | Test mode with iq_en high: count from the Q output, iq_lag (`iq_test_count`, `iq_test_lag`) | 5 to 7, high | count 6 and iq_lag high at all four | extracted cores, RTL in d_cosim | met |
 | Coupling: Re(j k), \|k\| at fout, round trip (`iq_coupling_sign`, `iq_coupling_size`, `iq_coupling_round_trip`) | 0.1 or more, 0.35, 0.25 | 0.141 at ss_cold, 0.231 at ff_cold, 0.099 at ss_cold | extracted core (AC) | met |
 
-iq_mismatch and iq_quiet's mismatch run take 8 samples, not the 16 of the plan, to save CI time; even so CI is over its aim (runs/ci.md, signoff/pending). At two crossing corners, ss_hot_low and sf_tt, the detector reads a lagging Q as bad and keeps restarting the Q core, so receive mode does not divide there (runs/crossings.md); the four locked corners and the other four crossings are met. With no input in receive mode the detector keeps restarting the Q core, and with mismatch each restart steps the Q output by up to tens of millivolts (doc/notes/iq-quiet-restart-steps.rst).
+iq_mismatch and iq_quiet's mismatch run take 8 samples, not the 16 of the plan, to save CI time; even so CI is over its aim (runs/ci.md, signoff/pending). The detector changed after the CI run above (commit 80fd019): it restarts the Q core only while I has edges, and its reading stage has the drain room it lacked at the crossings. Run with signoff sim on that commit, iq_quiet reads 0.0007 to 0.0020 mV with no restart at the four corners and iq_quiet_mismatch 5.47 mV at worst, although one of its 8 samples is still restarted with no VCO (doc/notes/iq-quiet-restart-steps.rst). At the crossings ss_hot_low and sf_tt, where the old detector read a lagging Q as bad, both outputs now divide with Q lagging, but at ss_hot_low the phase and amplitude errors (2.81 degrees, -1.26 dB) are over the crossing rows' limits (doc/notes/iq-detect-crossing-misread.rst). The other receive rows' figures on that commit are in the design review (D23, D24).
 
 The recorded receive-mode sweeps are on commit 073521e, the circuits before the gate-bias resistors changed and with divide_iq raising iq_en at the start (a simultaneous start): `make iq-sign` (both cores seeded alike, the Q seed delayed by 0 to 7 eighths of an output period, 4.88 GHz, 200 mV) ended with Q lagging and both dividing in all 32 runs, with no restart; `make iq-start` (the VCO starting with iq_en high, 4.70 and 5.06 GHz, 120 and 300 mV) in all 16 runs; `make iq-sensitivity` gave 67.9, 56.0, 87.2 and 54.5 mV at tt, ss_cold, ss_hot and ff_cold (runs/iq_sign.csv, runs/iq_start.csv, runs/iq_sensitivity.csv). They were not rerun on the final circuits.
 

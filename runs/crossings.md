@@ -45,4 +45,19 @@ Run here with `signoff sim benches/crossings.toml divide_iq coupling iq_detect -
 | sf_tt | 0 | 1 | +32.1 | -18.8 | 0.181 | 0.203 | 0.078 | 0.002, 3 | 3 | 3 |
 | fs_tt | 1 | 1 | -0.70 | -0.00 | 0.184 | 0.205 | 0.078 | 1.80, 0 | 3 | 3 |
 
-The coupling meets its limits at every crossing. The detector does not: at ss_hot_low and sf_tt it reads a lagging Q as bad, holds iq_lag low and keeps restarting the Q core, and in rivdiv the Q output is then restarted inside divide_iq's window, so it does not divide there. The other four crossings meet every receive-mode row above. This is open (design review, D23, and signoff/pending); the detector's reading stage has not been mended yet.
+The coupling meets its limits at every crossing. The detector does not: at ss_hot_low and sf_tt it reads a lagging Q as bad, holds iq_lag low and keeps restarting the Q core, and in rivdiv the Q output is then restarted inside divide_iq's window, so it does not divide there. The other four crossings meet every receive-mode row above. The reading stage lacked drain room there (design review, D23, doc/notes/iq-detect-crossing-misread.rst).
+
+### After the reading stage was mended
+
+Run here on commit 80fd019 with `signoff sim benches/crossings.toml iq_detect --corner ss_cold_low,ss_hot_low,ff_cold_high,ff_hot_low,sf_tt,fs_tt --samples 0 --at case=1,2,3,7 -j 2` and `signoff sim benches/crossings.toml divide_iq --corner ss_hot_low,sf_tt --samples 0 -j 2`. Case 7 is new: neither I nor Q, as with no VCO. The coupling was not rerun, and divide_iq only at the two crossings that missed.
+
+| Corner | Detector, Q lagging: iq_lag (V), restarts | Q leading: restarts | No Q: restarts | No I, no Q: restarts | Both divide | Q lags | Phase error (deg) | Amplitude ratio (dB) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_low | 1.71, 0 | 3 | 3 | 0 | not run | not run | not run | not run |
+| ss_hot_low | 1.71, 0 | 4 | 4 | 0 | 1 | 1 | -2.81 | -1.26 |
+| ff_cold_high | 1.89, 0 | 2 | 2 | 0 | not run | not run | not run | not run |
+| ff_hot_low | 1.71, 0 | 4 | 4 | 0 | not run | not run | not run | not run |
+| sf_tt | 1.80, 0 | 3 | 3 | 0 | 1 | 1 | -0.46 | +0.00 |
+| fs_tt | 1.80, 0 | 3 | 3 | 0 | not run | not run | not run | not run |
+
+The detector now reads every case correctly at every crossing, and receive mode divides with Q lagging at ss_hot_low and sf_tt. At ss_hot_low the phase error and the amplitude ratio are still over the crossing rows' 2 degrees and 0.5 dB; that has not been analysed.

@@ -137,3 +137,42 @@ The restart low time misses the wanted 8 to 15 ns at ss_cold (18.0 ns) and is ju
 An AC run at tt (the detector alone, its inputs at 0.55 V, iq_en high, 50 uA into ib_det) gives 10.57 fF on i_p and 10.56 fF on q_p at 2.44 GHz.
 
 Not run yet: mismatch samples (the q_p offset of 25 mV against the sampling pair's mismatch decides the reading with no Q), the crossing corners, a good reading that turns bad later (its restart starts from a full timer and is longer), and the detector inside rivdiv with the Q loop.
+
+## After the still-I latch, 2.44 GHz, 300 mV pp
+
+The tables above are of the flip-flop detector. The detector now reads a still I with a latch that takes I as clock and data (Xidle_i) and restarts the Q core only while I has edges, and its reading stage runs at 50 uA (doc/notes/iq-detect-still-clock.rst, doc/notes/iq-detect-crossing-misread.rst). The bench gained case 7, neither I nor Q (both held at their DC level). Run on the schematic with
+
+    signoff sim signoff/rivdiv.toml iq_detect --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --at case=1,2,3,4,5,6,7 -j 2 --out OUT
+
+| Corner | Case | iq_lag at end (V) | q_on low, high (V) | Restarts | First restart low (ns) | Period (ns) | First look after iq_en (ns) | Supply, iq_en high (mA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 (lags 90 deg) | 1.80 | 1.80, 1.80 | 0 | none | none | none | 0.324 |
+| tt | 2 (leads) | 0.00 | -0.01, 1.82 | 3 | 10.0 | 30.5 | 35.2 | 0.345 |
+| tt | 3 (no Q) | 0.00 | -0.01, 1.82 | 3 | 10.0 | 30.5 | 35.2 | 0.345 |
+| tt | 4 (lags 110 deg) | 1.80 | 1.80, 1.80 | 0 | none | none | none | 0.324 |
+| tt | 5 (leads, lags from 70 ns) | 1.80 | -0.01, 1.82 | 2 | 10.0 | 30.5 | 35.2 | 0.336 |
+| tt | 6 (grows from iq_en) | 1.80 | 1.80, 1.80 | 0 | none | none | none | 0.324 |
+| tt | 7 (no I, no Q) | 1.80 | 1.80, 1.80 | 0 | none | none | none | 0.374 |
+| ss_cold | 1 (lags 90 deg) | 1.71 | 1.71, 1.71 | 0 | none | none | none | 0.309 |
+| ss_cold | 2 (leads) | 0.00 | -0.01, 1.74 | 2 | 18.0 | 51.7 | 46.9 | 0.314 |
+| ss_cold | 3 (no Q) | 0.00 | -0.01, 1.74 | 2 | 18.0 | 51.7 | 46.9 | 0.314 |
+| ss_cold | 4 (lags 110 deg) | 1.71 | 1.71, 1.71 | 0 | none | none | none | 0.308 |
+| ss_cold | 5 (leads, lags from 70 ns) | 1.71 | -0.01, 1.74 | 1 | 18.0 | none | 46.9 | 0.318 |
+| ss_cold | 6 (grows from iq_en) | 1.71 | 1.71, 1.71 | 0 | none | none | none | 0.309 |
+| ss_cold | 7 (no I, no Q) | 1.71 | 1.71, 1.71 | 0 | none | none | none | 0.357 |
+| ss_hot | 1 (lags 90 deg) | 1.71 | 1.71, 1.71 | 0 | none | none | none | 0.315 |
+| ss_hot | 2 (leads) | 0.00 | -0.01, 1.73 | 2 | 12.3 | 38.4 | 46.0 | 0.323 |
+| ss_hot | 3 (no Q) | 0.00 | -0.01, 1.73 | 2 | 12.3 | 38.4 | 46.0 | 0.323 |
+| ss_hot | 4 (lags 110 deg) | 1.71 | 1.71, 1.71 | 0 | none | none | none | 0.315 |
+| ss_hot | 5 (leads, lags from 70 ns) | 1.71 | -0.01, 1.73 | 1 | 12.3 | none | 46.0 | 0.322 |
+| ss_hot | 6 (grows from iq_en) | 1.71 | 1.71, 1.71 | 0 | none | none | none | 0.315 |
+| ss_hot | 7 (no I, no Q) | 1.71 | 1.71, 1.71 | 0 | none | none | none | 0.360 |
+| ff_cold | 1 (lags 90 deg) | 1.89 | 1.89, 1.89 | 0 | none | none | none | 0.333 |
+| ff_cold | 2 (leads) | 0.00 | -0.01, 1.91 | 4 | 7.9 | 23.8 | 26.5 | 0.375 |
+| ff_cold | 3 (no Q) | 0.00 | -0.01, 1.91 | 4 | 7.9 | 23.8 | 26.5 | 0.375 |
+| ff_cold | 4 (lags 110 deg) | 1.89 | 1.89, 1.89 | 0 | none | none | none | 0.332 |
+| ff_cold | 5 (leads, lags from 70 ns) | 1.89 | -0.01, 1.91 | 2 | 7.9 | 23.8 | 26.5 | 0.360 |
+| ff_cold | 6 (grows from iq_en) | 1.89 | 1.89, 1.89 | 0 | none | none | none | 0.333 |
+| ff_cold | 7 (no I, no Q) | 1.89 | 1.89, 1.89 | 0 | none | none | none | 0.388 |
+
+Every case reads as before, with the same restart times, and case 7 gives no restart at any corner, with iq_lag high. The supply current with iq_en high fell to 0.31 to 0.39 mA, because the reading stage draws 50 uA less. The 900 mV pp runs, the band edges and the common-mode runs were not repeated.
