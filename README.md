@@ -71,7 +71,7 @@ Receive mode (iq_en high). The divide_iq bench raises iq_en at 1 ns with the VCO
 | Test mode with iq_en high: count from the Q output, iq_lag (`iq_test_count`, `iq_test_lag`) | 5 to 7, high | count 6 and iq_lag high at all four | extracted cores, RTL in d_cosim | met |
 | Coupling: Re(j k), \|k\| at fout, round trip (`iq_coupling_sign`, `iq_coupling_size`, `iq_coupling_round_trip`) | 0.1 or more, 0.35, 0.25 | 0.141 at ss_cold, 0.231 at ff_cold, 0.099 at ss_cold | extracted core (AC) | met |
 
-iq_mismatch and iq_quiet's mismatch run take 8 samples, not the 16 of the plan, to save CI time; even so CI is over its aim (runs/ci.md, signoff/pending). The detector changed after the CI run above (commit 80fd019): it restarts the Q core only while I has edges, and its reading stage has the drain room it lacked at the crossings. Run with signoff sim on that commit, iq_quiet reads 0.0007 to 0.0020 mV with no restart at the four corners and iq_quiet_mismatch 5.47 mV at worst, although one of its 8 samples is still restarted with no VCO (doc/notes/iq-quiet-restart-steps.rst). At the crossings ss_hot_low and sf_tt, where the old detector read a lagging Q as bad, both outputs now divide with Q lagging, but at ss_hot_low the phase and amplitude errors (2.81 degrees, -1.26 dB) are over the crossing rows' limits (doc/notes/iq-detect-crossing-misread.rst). The other receive rows' figures on that commit are in the design review (D23, D24).
+iq_mismatch and iq_quiet's mismatch run take 8 samples, not the 16 of the plan, to save CI time; even so CI is over its aim (runs/ci.md, signoff/pending). The detector changed after the CI run above (commit 80fd019): it restarts the Q core only while I has edges, and its reading stage has the drain room it lacked at the crossings. Run with signoff sim on that commit, iq_quiet reads 0.0007 to 0.0020 mV with no restart at the four corners and iq_quiet_mismatch 5.47 mV at worst, although one of its 8 samples is still restarted with no VCO (doc/notes/iq-quiet-restart-steps.rst). At the crossings ss_hot_low and sf_tt, where the old detector read a lagging Q as bad, both outputs now divide with Q lagging, but at ss_hot_low the phase and amplitude errors (2.81 degrees, -1.26 dB) are over the crossing rows' limits (doc/notes/iq-detect-crossing-misread.rst). The other receive rows' figures on that commit are in runs/iq_detect.md.
 
 The recorded receive-mode sweeps are on commit 073521e, the circuits before the gate-bias resistors changed and with divide_iq raising iq_en at the start (a simultaneous start): `make iq-sign` (both cores seeded alike, the Q seed delayed by 0 to 7 eighths of an output period, 4.88 GHz, 200 mV) ended with Q lagging and both dividing in all 32 runs, with no restart; `make iq-start` (the VCO starting with iq_en high, 4.70 and 5.06 GHz, 120 and 300 mV) in all 16 runs; `make iq-sensitivity` gave 67.9, 56.0, 87.2 and 54.5 mV at tt, ss_cold, ss_hot and ff_cold (runs/iq_sign.csv, runs/iq_start.csv, runs/iq_sensitivity.csv). They were not rerun on the final circuits.
 

@@ -176,3 +176,19 @@ The tables above are of the flip-flop detector. The detector now reads a still I
 | ff_cold | 7 (no I, no Q) | 1.89 | 1.89, 1.89 | 0 | none | none | none | 0.388 |
 
 Every case reads as before, with the same restart times, and case 7 gives no restart at any corner, with iq_lag high. The supply current with iq_en high fell to 0.31 to 0.39 mA, because the reading stage draws 50 uA less. The 900 mV pp runs, the band edges and the common-mode runs were not repeated.
+
+## In rivdiv, commit 80fd019
+
+The receive rows' benches on the changed detector, extracted cores and the other blocks from their schematics, each with `signoff sim signoff/rivdiv.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2` unless stated.
+
+| Bench and row | Result | Before (CI run of 7dbb2d4) |
+|---|---|---|
+| iq_quiet (`iq_quiet`) | 0.0007 to 0.0020 mV pp, no restart in 70 ns | 4.4 to 4.9 mV on outq |
+| iq_quiet, 8 samples at ff_cold (`--corner ff_cold`, `iq_quiet_mismatch`) | 5.47 mV at worst (sample 4, restarted four times), the other seven 0.0007 to 0.0008 mV with no restart | 56.1 mV, 3 of 8 over 20 mV |
+| divide_iq, 12 points (`iq_divides`, `iq_lags`, `iq_phase_error`, `iq_amplitude_error`) | all divide with Q lagging, 0.23 to 0.95 deg, 0.037 dB at worst, iq_lag high | 0.23 to 0.95 deg, 0.037 dB |
+| divide_iq at tt (`iq_supply_current`) | 21.8 mA | 22.0 mA |
+| iq_restart (`iq_restart`, `iq_restart_divides`, `iq_restart_seen`) | Q lags and both divide at the end, one restart at every corner | met, 1 or 2 restarts |
+| iq_settle, iq_en rising at 10 ns, 4.70 and 5.06 GHz (`iq_enable`, `iq_enable_divides`) | Q lags and both divide in all 8 runs, no restart | met, no restart |
+| testmode at tt, `--corner tt` (`test_count`, `test_pass`, `test_dead_divider`, `test_dead_count`, `iq_test_count`, `iq_test_lag`) | count 6 and pass; no input, count 0 and pass 0; receive mode count 6 and iq_lag high | met |
+
+Not run on this commit: the 8-sample divide_iq mismatch run at tt (`iq_mismatch_divides`, `iq_mismatch_phase`, `iq_mismatch_amplitude`), the coupling rows, the transmit rows (every input pin now carries one more latch data input, on I and Q alike), testmode at the other corners, and the sign and start sweeps.
