@@ -68,12 +68,12 @@ Xfol_pc ib_fol pcasc fol_mid vdd sky130_fd_pr__pfet_01v8_lvt w=52 l=1 nf=13 ad=8
 * when the test path turns on. The dump costs 0.1 mA in normal mode.
 Xpre_p pre_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 9 units, 50 uA
 Xpre_pc pre_out pcasc pre_mid vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 9 units
-Xpre_on pre_out test_en ib_pre vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, under 45 mV at 50 uA, so the cascode keeps its Vsd
-Xpre_off pre_out test_en_b dump vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to Xpre_on
+Xpre_on pre_out test_en ib_pre vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt and wide, so the cascode keeps its Vsd with the reference current 55% high at ss, 85 C and low poly
+Xpre_off pre_out test_en_b dump vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to Xpre_on
 Xc2c_p c2c_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 9 units, 50 uA
 Xc2c_pc c2c_out pcasc c2c_mid vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 9 units
-Xc2c_on c2c_out test_en ib_c2c vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to Xpre_on
-Xc2c_off c2c_out test_en_b dump vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to Xpre_on
+Xc2c_on c2c_out test_en ib_c2c vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to Xpre_on
+Xc2c_off c2c_out test_en_b dump vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to Xpre_on
 Xdump dump dump vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two 8/0.5 diode units at 100 uA, so the cascode drains stay at their test-mode level
 
 * Receive-mode controls
@@ -93,30 +93,30 @@ Xinv_run_n q_run q_run_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0
 * changes or the detector restarts the Q core.
 Xbufq_p bufq_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 9 units, 50 uA
 Xbufq_pc bufq_out pcasc bufq_mid vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 9 units
-Xbufq_on bufq_out iq_en ib_bufq vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to Xpre_on
-Xbufq_off bufq_out iq_en_b dump_q vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to Xpre_on
+Xbufq_on bufq_out iq_en ib_bufq vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to Xpre_on
+Xbufq_off bufq_out iq_en_b dump_q vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to Xpre_on
 Xdet_p det_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 9 units, 50 uA
 Xdet_pc det_out pcasc det_mid vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 9 units
-Xdet_on det_out iq_en ib_det vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to Xpre_on
-Xdet_off det_out iq_en_b dump_q vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to Xpre_on
+Xdet_on det_out iq_en ib_det vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to Xpre_on
+Xdet_off det_out iq_en_b dump_q vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to Xpre_on
 Xmixq_p mixq_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 9 units, 50 uA
 Xmixq_pc mixq_out pcasc mixq_mid vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ 9 units
-Xmixq_on mixq_out q_run ib_mixq vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to Xpre_on
-Xmixq_off mixq_out q_run_b dump_q vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to Xpre_on
+Xmixq_on mixq_out q_run ib_mixq vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to Xpre_on
+Xmixq_off mixq_out q_run_b dump_q vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to Xpre_on
 Xtiaq_base tiaq_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ copy of Xtia_base
 Xtiaq_bit0 tiaq_mid pgate_trim0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit
 Xtiaq_bit1 tiaq_mid pgate_trim1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 units
 Xtiaq_bit2 tiaq_mid pgate_trim2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 units
 Xtiaq_pc tiaq_out pcasc tiaq_mid vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=15 ad=9.28 as=9.28 pd=68.6 ps=68.6 $ 15 units
-Xtiaq_on tiaq_out q_run ib_tiaq vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ up to 83 uA at code 7
-Xtiaq_off tiaq_out q_run_b dump_q vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to Xtiaq_on
+Xtiaq_on tiaq_out q_run ib_tiaq vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ up to 83 uA at code 7 and tt, the widest since it carries the most
+Xtiaq_off tiaq_out q_run_b dump_q vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matched to Xtiaq_on
 Xfolq_base folq_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ copy of Xfol_base
 Xfolq_bit0 folq_mid pgate_trim0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 unit
 Xfolq_bit1 folq_mid pgate_trim1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 units
 Xfolq_bit2 folq_mid pgate_trim2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 4 units
 Xfolq_pc folq_out pcasc folq_mid vdd sky130_fd_pr__pfet_01v8_lvt w=52 l=1 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06 $ 13 units
-Xfolq_on folq_out q_run ib_folq vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ up to 72 uA at code 7
-Xfolq_off folq_out q_run_b dump_q vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to Xfolq_on
+Xfolq_on folq_out q_run ib_folq vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ up to 72 uA at code 7 and tt
+Xfolq_off folq_out q_run_b dump_q vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to Xfolq_on
 Xdump_q dump_q dump_q vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4/0.5 per 50 uA at every code, as the core's reference diodes
 
 * Q lines held off

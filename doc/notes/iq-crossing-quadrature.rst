@@ -172,11 +172,20 @@ the other crossings. The test path's steering switches (Xpre_on, Xc2c_on,
 4 um) are of the same kind and carry the same extra current at ss_hot_low,
 and test mode was not run there.
 
-What we would change
---------------------
+Fix
+---
 
-Widen the Q side's source steering switches as above, and give Xtiaq_on
-(and Xtiaq_off) more than 32 um, or a PMOS in parallel, since the TIA line
-carries the largest current at the highest code. A steering switch should
-be sized for the largest mirror current with its source at the NMOS diode's
-level at ss, 85 C and low poly, not at the locked corners.
+The source steering switches of the bias block are now sized at ss, 85 C
+and low poly: Xmixq_on, Xbufq_on and Xdet_on 16 um, Xfolq_on 32 um and
+Xtiaq_on 48 um (its line carries the most current), each ``_off`` switch
+with its own. The test path's Xpre_on and Xc2c_on are of the same kind and
+went to 16 um too, although test mode was not run at ss_hot_low.
+
+On the changed bias block ``signoff sim benches/crossings.toml divide_iq
+--corner ss_hot_low,sf_tt,ss_cold_low,ff_cold_high,ff_hot_low,fs_tt
+--samples 0`` gave, at 4.88 GHz and 200 mV, both outputs dividing with Q
+lagging at every crossing, with phase errors of 0.06 (ss_hot_low), 0.52,
+0.12, 2.00 (ff_cold_high), 0.21 and 0.78 degrees and amplitude errors of
+at most 0.09 dB. The figure at ff_cold_high is the settling residue at the
+end of the record, as at the locked corners, and sits at the limit. The
+rows at the locked corners are in the CI run (runs/ci.md).
