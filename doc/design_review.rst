@@ -5,7 +5,7 @@ The plan was reviewed twice before design work, by reviewers who saw only the
 requirements and the plan and worked concrete cases through it. Each finding
 below has the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it now. R1 to R10 come from the first review, S1
-to S4 from the second. D1 to D24 were found during the design and are kept
+to S4 from the second. D1 to D27 were found during the design and are kept
 here in the same form. V1 to V9 come from the review of the changed loop:
 after the first cut missed at ff_cold, the changed loop plan was given, with
 the specification alone, to one reviewer who had no part in it and ran no
@@ -284,16 +284,30 @@ are from the schematic or the extracted core.
    * - D22
      - The first receive divide bench had iq_en high from the start, so the VCO and both loops came up together, the case of Q1. On the nominal circuits Q always lagged, but in the 16-sample mismatch run at tt (CI run of 194d2a7) 3 samples ended with Q leading inside the 24 ns window and one lagging sample was 3.09 degrees off quadrature, so iq_mismatch failed. The detector restarts such a Q, but not within that window.
      - blocks iq_mismatch as first written; a radio that starts the VCO with iq_en high waits for a restart
-     - divide_iq now follows the receive-mode procedure: iq_en rises at 1 ns with the VCO running, Q grows from the running I through the coupling, and both outputs are read over the last 32 output periods of a 60 ns run. Q then lagged in every mismatch sample run (up to 2.96 degrees off). A simultaneous start is left to the detector, and the sweeps cover it on the nominal circuits only; with mismatch it is on the pending list (doc/notes/iq-simultaneous-start-mismatch.rst).
+     - divide_iq now follows the receive-mode procedure: iq_en rises with the VCO running (at 1 ns at first, at 10 ns with I locked since D27), Q grows from the running I through the coupling, and both outputs are read over the last 32 output periods (of a 69 ns run since D27). Q then lagged in every mismatch sample run (up to 2.96 degrees off). A simultaneous start is left to the detector, and the sweeps cover it on the nominal circuits only; with mismatch it is on the pending list (doc/notes/iq-simultaneous-start-mismatch.rst).
      - iq_divides, iq_phase_error, iq_amplitude_error, iq_mismatch_divides, iq_mismatch_phase, iq_mismatch_amplitude; runs/iq_start.csv, runs/iq_sign.csv
    * - D23
      - At the crossing corners ss_hot_low (ss, 85 C, 1.71 V, low passives) and sf_tt, the detector on its own bench read a Q that lags by 90 degrees as bad: iq_lag stayed low and it restarted the Q core every period. In rivdiv's receive divide bench the Q output was then restarted inside the window and did not divide there (amplitude -4.1 and -18.8 dB). The four locked corners and the other four crossings read correctly (runs/crossings.md).
      - blocks receive mode at two crossings
-     - The reading stage's 2 um PMOS diodes took about 1.0 V at ss and 85 C with the whole 100 uA, which left the good pairs 0.07 V (0.03 V at sf_tt) of drain room, so they ran in triode and the bad side kept too much current. The stage now runs at 50 uA into 4 um lvt diodes (0.26 V of drain room at ss_hot_low) with 1:1 push and pull (doc/notes/iq-detect-crossing-misread.rst). On commit 80fd019 the detector bench reads cases 1, 2, 3 and 7 correctly at all six crossings (schematic), and divide_iq divides with Q lagging at ss_hot_low and sf_tt (extracted cores). At ss_hot_low the phase and amplitude errors (2.81 degrees, -1.26 dB) are still over the crossing rows' limits and were not analysed.
+     - The reading stage's 2 um PMOS diodes took about 1.0 V at ss and 85 C with the whole 100 uA, which left the good pairs 0.07 V (0.03 V at sf_tt) of drain room, so they ran in triode and the bad side kept too much current. The stage now runs at 50 uA into 4 um lvt diodes (0.26 V of drain room at ss_hot_low) with 1:1 push and pull (doc/notes/iq-detect-crossing-misread.rst). On commit 80fd019 the detector bench reads cases 1, 2, 3 and 7 correctly at all six crossings (schematic), and divide_iq divides with Q lagging at ss_hot_low and sf_tt (extracted cores). At ss_hot_low the phase and amplitude errors (2.81 degrees, -1.26 dB) were still over the crossing rows' limits, which D25 mends.
      - crossing_detect rows of benches/crossings.toml; runs/crossings.md (receive mode)
    * - D24
      - With iq_en high and no VCO the detector read "no Q edges" and restarted the Q core every 24 to 52 ns. Each restart steps the Q output's common mode, and the loops' mismatch turned that into up to 56 to 62 mV pp differential at ff_cold (iq_quiet_mismatch, CI run of 194d2a7), against 20 mV. Turning off only the Q mixer in a restart was worse (doc/notes/iq-quiet-restart-steps.rst).
      - blocks iq_quiet_mismatch
      - The detector restarts the Q core only while I has edges. A latch clocked by I with I as its data (Xidle_i) is open only while its data is low, so it reads "I still" only with no I edges, and then steers most of the reading tail to the good side, so q_on stays high and iq_lag reads high. Holding the I-clocked flip-flop at "lag" did not work, because a latch with a still clock reads its data's DC level (doc/notes/iq-detect-still-clock.rst). The two flip-flops became four latches, so the count stays at 60 transistors. On commit 80fd019 iq_quiet reads 0.0007 to 0.0020 mV with no restart at the four corners, and iq_quiet_mismatch 5.47 mV at worst (8 samples at ff_cold, extracted cores). In one of those samples Xidle_i's own offset outweighs the 25 mV on i_p and the Q core is still restarted with no VCO, so a larger offset there is the next step (doc/notes/iq-quiet-restart-steps.rst).
      - iq_quiet at every corner, iq_quiet_mismatch; the detector bench's case 7 (no I, no Q) and cases 1 to 6 at every corner
-
+   * - D25
+     - At the crossing ss_hot_low (ss, 85 C, 1.71 V, low poly) receive mode settled 2.81 degrees off quadrature with Q 1.26 dB below I, steady and with no restart. With low poly the reference runs about 55% above its ss_hot current, the core's NMOS reference diodes sit at 0.90 to 0.97 V, and the Q side's 4 and 8 um NMOS steering switches saturated (380 to 460 mV across them), which left the PMOS cascodes 44 to 69 mV and cut the Q mixer, TIA and follower currents by 12, 21 and 9% against I's (probe runs, doc/notes/iq-crossing-quadrature.rst).
+     - blocks receive mode at a crossing; the same kind of switch feeds the test path
+     - Every source steering switch is now sized at ss, 85 C and low poly: 16 um for the mixer, buffer, detector, prescaler and converter lines, 32 um for the followers and 48 um for the TIA. On commit 2357529 divide_iq at the six crossings divides with Q lagging, with 0.06 degrees and 0.09 dB at ss_hot_low and at most 2.00 degrees (ff_cold_high, the settling residue) and 0.09 dB elsewhere (benches/crossings.toml, extracted cores). The locked corners' rows are in the CI run.
+     - benches/crossings.toml divide_iq at the six crossings (outside CI); iq_phase_error, iq_amplitude_error and every receive row at the locked corners
+   * - D26
+     - With the division benches at 8 ps, the receive divide bench at tt, 4.70 GHz read Q as not dividing although its phasor was steady: tools/divides.py found 31 rising crossings of Q in the last 32 periods. The crossing search ended at the window's last record point, so a crossing between it and the next point was lost, and the ``--last`` window ended only 1% of a period before the record.
+     - a false miss on any division row, once in about a hundred windows at 4 ps
+     - The search runs one period past the window and keeps the crossings inside it, and the ``--last`` window ends a tenth of a period before the record (doc/notes/divide-window-end-crossing.rst).
+     - tests/test_divides.py (a crossing 2 ps before the window's end between two 8 ps points), tests/test_iq.py (every record end over one output period)
+   * - D27
+     - CI took 3412 s and 377 CPU minutes (run of 7dbb2d4) against 30 minutes and 200. Every division run hit its 4 ps step cap at every step, the model's open-loop deck held a second bias block for its dummy core, the two no-input test benches stepped at 5 and 10 ps through a still circuit, and the enable rows had a 60 ns bench of their own.
+     - blocks CI on a 2-core machine within two hours
+     - The division benches step at 8 ps, finer above 5 GHz, which kept the sensitivities and every division verdict and moved swings by at most 0.4% and the receive figures by at most 0.003 degrees (runs/timestep.md). The dummy core takes copies of the core's bias currents. prescaler_idle and testmode with no input step at up to 50 ps, with a scratch free-running prescaler still caught (runs/bench_time.md). divide_iq raises iq_en at 10 ns with I locked and serves the enable rows. CI time is in runs/ci.md.
+     - runs/timestep.md, runs/bench_time.md, runs/ci.md

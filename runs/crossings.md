@@ -60,4 +60,19 @@ Run here on commit 80fd019 with `signoff sim benches/crossings.toml iq_detect --
 | sf_tt | 1.80, 0 | 3 | 3 | 0 | 1 | 1 | -0.46 | +0.00 |
 | fs_tt | 1.80, 0 | 3 | 3 | 0 | not run | not run | not run | not run |
 
-The detector now reads every case correctly at every crossing, and receive mode divides with Q lagging at ss_hot_low and sf_tt. At ss_hot_low the phase error and the amplitude ratio are still over the crossing rows' 2 degrees and 0.5 dB; that has not been analysed.
+The detector now reads every case correctly at every crossing, and receive mode divides with Q lagging at ss_hot_low and sf_tt. At ss_hot_low the phase error and the amplitude ratio were still over the crossing rows' 2 degrees and 0.5 dB, which the next section mends.
+
+### After the steering switches were widened
+
+At ss_hot_low the Q side's NMOS steering switches in the bias block saturated and starved the Q core (design review D25, doc/notes/iq-crossing-quadrature.rst). With them sized at ss, 85 C and low poly, `signoff sim benches/crossings.toml divide_iq --corner ss_hot_low,sf_tt,ss_cold_low,ff_cold_high,ff_hot_low,fs_tt --samples 0 -j 6` on commit 2357529 gave the table below. divide_iq now raises iq_en at 10 ns with I locked and reads the last 32 output periods of 69 ns (4.88 GHz, 200 mV). The detector bench and the coupling were not rerun on this commit.
+
+| Corner | Both divide | Q lags | Phase error (deg) | Amplitude ratio (dB) | Swing, I / Q (mV pp) | Supply (mA) |
+|---|---|---|---|---|---|---|
+| ss_cold_low | 1 | 1 | -0.12 | +0.02 | 917 / 918 | 23.9 |
+| ss_hot_low | 1 | 1 | -0.06 | +0.09 | 1201 / 1214 | 38.7 |
+| ff_cold_high | 1 | 1 | -2.00 | -0.08 | 552 / 548 | 14.4 |
+| ff_hot_low | 1 | 1 | -0.21 | -0.00 | 1141 / 1141 | 30.8 |
+| sf_tt | 1 | 1 | -0.52 | +0.00 | 828 / 828 | 21.4 |
+| fs_tt | 1 | 1 | -0.78 | +0.00 | 850 / 849 | 22.3 |
+
+Every crossing now divides with Q lagging within the crossing rows' 2 degrees and 0.5 dB. ff_cold_high sits at the edge with 2.00 degrees, which is the quadrature's settling residue at the end of the record rather than a steady error.
