@@ -18,7 +18,17 @@ running I output through the coupling, and both outputs are read over the
 last 32 output periods of a 60 ns run. In the 8-sample run of 7dbb2d4 every
 sample lagged and divided, the worst 2.96 degrees and 0.41 dB off.
 
+The bench later moved iq_en to 10 ns, when I is locked, and the record to
+69 ns.
+
 A start with iq_en already high is left to the detector, which restarts a
-leading Q. That start was run on the nominal circuits only (runs/iq_start.csv,
-runs/iq_sign.csv, iq_restart); with mismatch it has not been run, and it is
-on the pending list.
+leading Q. On commit b3c1bfb (changed detector and steering switches) that
+start was run with mismatch: ``signoff sim signoff/rivdiv.toml divide_iq
+--corner tt --samples 16 --at iq_start=1 --at fin=4.88e9 --at vin=0.2``,
+the same 16 draws as the first run. Every sample ended with both outputs
+dividing and Q lagging over the last 32 periods of 69 ns. The phase errors
+were 0.23 to 3.07 degrees and the amplitude errors at most 0.45 dB, so one
+sample (15) was still 0.07 degrees over the 3 degrees that iq_mismatch_phase
+allows after the normal start. The deck does not count restarts, so whether
+any sample started leading is not known. This stays on the pending list with
+that figure.
