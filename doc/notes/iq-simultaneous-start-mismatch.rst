@@ -22,7 +22,7 @@ The bench later moved iq_en to 10 ns, when I is locked, and the record to
 69 ns.
 
 A start with iq_en already high is left to the detector, which restarts a
-leading Q. On commit b3c1bfb (changed detector and steering switches) that
+leading Q. On commit dbe7e10 (changed detector and steering switches) that
 start was run with mismatch: ``signoff sim signoff/rivdiv.toml divide_iq
 --corner tt --samples 16 --at iq_start=1 --at fin=4.88e9 --at vin=0.2``,
 the same 16 draws as the first run. Every sample ended with both outputs
