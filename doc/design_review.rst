@@ -5,7 +5,7 @@ The plan was reviewed twice before design work, by reviewers who saw only the
 requirements and the plan and worked concrete cases through it. Each finding
 below has the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it now. R1 to R10 come from the first review, S1
-to S4 from the second. D1 to D27 were found during the design and are kept
+to S4 from the second. D1 to D28 were found during the design and are kept
 here in the same form. V1 to V9 come from the review of the changed loop:
 after the first cut missed at ff_cold, the changed loop plan was given, with
 the specification alone, to one reviewer who had no part in it and ran no
@@ -284,7 +284,7 @@ are from the schematic or the extracted core.
    * - D22
      - The first receive divide bench had iq_en high from the start, so the VCO and both loops came up together, the case of Q1. On the nominal circuits Q always lagged, but in the 16-sample mismatch run at tt (CI run of 194d2a7) 3 samples ended with Q leading inside the 24 ns window and one lagging sample was 3.09 degrees off quadrature, so iq_mismatch failed. The detector restarts such a Q, but not within that window.
      - blocks iq_mismatch as first written; a radio that starts the VCO with iq_en high waits for a restart
-     - divide_iq now follows the receive-mode procedure: iq_en rises with the VCO running (at 1 ns at first, at 10 ns with I locked since D27), Q grows from the running I through the coupling, and both outputs are read over the last 32 output periods (of a 69 ns run since D27). Q then lagged in every mismatch sample run (up to 2.96 degrees off). A simultaneous start is left to the detector, and the sweeps cover it on the nominal circuits only; with mismatch it is on the pending list (doc/notes/iq-simultaneous-start-mismatch.rst).
+     - divide_iq now follows the receive-mode procedure: iq_en rises with the VCO running (at 1 ns at first, at 10 ns with I locked since D27), Q grows from the running I through the coupling, and both outputs are read over the last 32 output periods (of a 69 ns run since D27, 80 ns since D28). Q then lagged in every mismatch sample run (up to 2.96 degrees off). A simultaneous start is left to the detector, and the sweeps cover it on the nominal circuits only; with mismatch it is on the pending list (doc/notes/iq-simultaneous-start-mismatch.rst).
      - iq_divides, iq_phase_error, iq_amplitude_error, iq_mismatch_divides, iq_mismatch_phase, iq_mismatch_amplitude; runs/iq_start.csv, runs/iq_sign.csv
    * - D23
      - At the crossing corners ss_hot_low (ss, 85 C, 1.71 V, low passives) and sf_tt, the detector on its own bench read a Q that lags by 90 degrees as bad: iq_lag stayed low and it restarted the Q core every period. In rivdiv's receive divide bench the Q output was then restarted inside the window and did not divide there (amplitude -4.1 and -18.8 dB). The four locked corners and the other four crossings read correctly (runs/crossings.md).
@@ -311,3 +311,8 @@ are from the schematic or the extracted core.
      - blocks CI on a 2-core machine within two hours
      - The division benches step at 8 ps, finer above 5 GHz, which kept the sensitivities and every division verdict and moved swings by at most 0.4% and the receive figures by at most 0.003 degrees (runs/timestep.md). The dummy core takes copies of the core's bias currents. prescaler_idle and testmode with no input step at up to 50 ps, with a scratch free-running prescaler still caught (runs/bench_time.md). divide_iq raises iq_en at 10 ns with I locked and serves the enable rows. CI time is in runs/ci.md.
      - runs/timestep.md, runs/bench_time.md, runs/ci.md
+   * - D28
+     - The CI run of 8d33495 missed iq_mismatch_phase with 3.04 and 3.01 degrees in two of the 8 samples at tt. Q's phase was still settling in the read window (time constant 8.6 to 10.4 ns), and a fit to each sample gives steady errors of at most 2.57 degrees, so the window read about 0.45 degrees of residue.
+     - blocks iq_mismatch_phase; thin margin against mismatch
+     - divide_iq runs to 80 ns, 70 ns after iq_en rises, and the same samples read 0.34 to 2.66 degrees (doc/notes/iq-mismatch-phase-settling.rst). A stronger coupling would cut both the settling time and the steady error, with |k| and the round trip at 0.23 and 0.10 against 0.35 and 0.25; not tried.
+     - iq_mismatch_phase, iq_phase_error
