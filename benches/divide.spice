@@ -5,7 +5,7 @@ xdut vdd 0 in_p in_n out_p out_n outq_p outq_n trim0 trim1 trim2 test_en iq_en p
 VTEST test_en 0 0
 CPRE pre_clk 0 10f
 
-.tran {step_max} 24n
+.tran {step_max} {24n + step_max/2}
 .save v(in_p) v(in_n) v(out_p) v(out_n) i(VDD)
 
 .control

@@ -15,7 +15,7 @@ CPRE pre_clk 0 10f
 .param iq_mode = 1
 .param iq_time = 10n
 
-.tran {step_max} 80n
+.tran {step_max} {80n + step_max/2}
 .save v(in_p) v(in_n) v(out_p) v(out_n) v(outq_p) v(outq_n) v(iq_lag) i(VDD)
 
 .control

@@ -28,7 +28,7 @@ XSWN force_n force_gate xdut.cplq_n vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 
 
 * 80 ns, so that a restart at the slow cold corner (off about 18 ns, then
 * regrowth) is over before the last 32 output periods
-.tran {step_max} 80n
+.tran {step_max} {80n + step_max/2}
 .save v(in_p) v(in_n) v(out_p) v(out_n) v(outq_p) v(outq_n) v(iq_lag) v(xdut.q_on)
 
 .csparam vhalf={vdd/2}

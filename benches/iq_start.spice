@@ -9,7 +9,7 @@ CPRE pre_clk 0 10f
 .param iq_start = 1
 .param iq_mode = 1
 
-.tran {step_max} 60n
+.tran {step_max} {60n + step_max/2}
 .save v(in_p) v(in_n) v(out_p) v(out_n) v(outq_p) v(outq_n) v(iq_lag) v(xdut.q_on)
 
 .csparam vhalf={vdd/2}

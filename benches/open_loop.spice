@@ -60,7 +60,7 @@ XDET vdd 0 out_p out_n dout_p dout_n ib_det iq_en dlag q_on iq_detect
 
 * steps as in the divide bench
 .param tstop = 12n
-.tran {step_max} {tstop}
+.tran {step_max} {tstop + step_max/2}
 .save v(fb_p) v(fb_n) v(out_p) v(out_n)
 
 .control

@@ -5,7 +5,7 @@ The plan was reviewed twice before design work, by reviewers who saw only the
 requirements and the plan and worked concrete cases through it. Each finding
 below has the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it now. R1 to R10 come from the first review, S1
-to S4 from the second. D1 to D28 were found during the design and are kept
+to S4 from the second. D1 to D29 were found during the design and are kept
 here in the same form. V1 to V9 come from the review of the changed loop:
 after the first cut missed at ff_cold, the changed loop plan was given, with
 the specification alone, to one reviewer who had no part in it and ran no
@@ -316,3 +316,8 @@ are from the schematic or the extracted core.
      - blocks iq_mismatch_phase; thin margin against mismatch
      - divide_iq runs to 80 ns, 70 ns after iq_en rises, and the same samples read 0.34 to 2.66 degrees (doc/notes/iq-mismatch-phase-settling.rst). A stronger coupling would cut both the settling time and the steady error, with |k| and the round trip at 0.23 and 0.10 against 0.35 and 0.25; not tried.
      - iq_mismatch_phase, iq_phase_error
+   * - D29
+     - In the CI run of 7af5d78 iq_restart at ss_cold ended with "Timestep too small" at its stop time, with a last step of 1e-23 s. The division benches step at their cap all through, their stop times were whole numbers of steps, and round-off left a sliver of a step at the end, which ngspice cannot converge. The previous run, with the same deck but the extracted capacitors in another order, had passed.
+     - a run without a value, at random over clones
+     - Every division bench stops half a step past its nominal end (doc/notes/division-last-step.rst). The failed deck, with only its stop time changed, finishes with the same figures.
+     - every row of the division benches in CI

@@ -217,6 +217,11 @@ def test_deck_stop(tmp_path):
     (tmp_path / "b.spice").write_text("title\n.tran 4p {stop}\n")
     with pytest.raises(iq_sweeps.SweepError, match="not a time"):
         iq_sweeps.deck_stop(str(tmp_path / "b.spice"))
+    (tmp_path / "c.spice").write_text("title\n.tran {step_max} {80n + step_max/2}\n")
+    assert iq_sweeps.deck_stop(str(tmp_path / "c.spice")) == pytest.approx(80e-9)
+    (tmp_path / "d.spice").write_text("title\n.tran {step_max} {80n + step_max}\n")
+    with pytest.raises(iq_sweeps.SweepError, match="not a time"):
+        iq_sweeps.deck_stop(str(tmp_path / "d.spice"))
 
 
 # Commands with the ngspice stand-in

@@ -92,14 +92,17 @@ def deck_stop(template):
         raise SweepError(f"{template}: no such file")
     stops = []
     for line in path.read_text().splitlines():
-        fields = line.split()
+        fields = line.split(maxsplit=2)
         if fields and fields[0].lower() == ".tran":
             if len(fields) < 3:
                 raise SweepError(f"{template}: .tran line without a stop time")
+            # the division decks stop half a step past their nominal end
+            stop = fields[2].strip()
+            found = re.fullmatch(r"\{\s*(\S+)\s*\+\s*step_max\s*/\s*2\s*\}", stop)
             try:
-                stops.append(divides.seconds(fields[2]))
+                stops.append(divides.seconds(found.group(1) if found else stop))
             except argparse.ArgumentTypeError:
-                raise SweepError(f"{template}: .tran stop {fields[2]!r} is not a time") from None
+                raise SweepError(f"{template}: .tran stop {stop!r} is not a time") from None
     if len(stops) != 1:
         raise SweepError(f"{template}: {len(stops)} .tran lines, expected one")
     return stops[0]
