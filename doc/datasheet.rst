@@ -165,7 +165,7 @@ Each figure below is the worst over the four corners unless a corner is
 named, at the recorded trim codes. Transistor figures are on the extracted
 core (in both loops) with the other blocks from their schematics, from
 ``signoff run signoff/rivdiv.toml`` in ``.ci/run`` on a clean clone of
-7dbb2d4 (runs/ci.md). Model figures are from the same run where a row reads
+faccbde (runs/ci.md). Model figures are from the same run where a row reads
 them, and from ``make model-record`` (runs/model.md, before the receive mode)
 otherwise.
 
@@ -195,7 +195,7 @@ otherwise.
      - sensitivity
    * - Output swing into the LO buffer, 200 mV
      - 300 mV pp
-     - 501.6 mV pp at ss_cold, 5.06 GHz
+     - 499.3 mV pp at ss_cold, 5.06 GHz
      - extracted
      - output_swing
    * - Output with no input
@@ -230,17 +230,17 @@ otherwise.
      - runs/model.md
    * - Upper lock edge at 200 mV, tt
      - within 5% of the transistors
-     - 0.19%
+     - 0.35%
      - model, extracted
      - model_agreement
    * - Margin of the divided mode at 4.70 and 5.06 GHz, 200 mV
      - 1 or more
-     - 1.76 at ff_cold, 4.70 GHz
+     - 1.79 at ff_cold, 4.70 GHz
      - model
      - model_band
    * - Margin at 4.88 GHz, 120 mV
      - 1 or more
-     - 1.33 at ss_hot
+     - 1.32 at ss_hot
      - model
      - model_sensitivity
    * - Routed test logic, violations
@@ -264,8 +264,9 @@ otherwise.
      - extracted
      - sensitivity_80mv
 
-Receive mode, iq_en raised at 1 ns with the VCO running and both outputs
-read over the last 32 output periods of a 60 ns run (divide_iq), unless
+Receive mode, iq_en raised at 10 ns with the VCO running and I locked, and
+both outputs read over the last 32 output periods of an 80 ns run
+(divide_iq), unless
 named otherwise:
 
 .. list-table::
@@ -284,27 +285,27 @@ named otherwise:
      - iq_divides, iq_lags
    * - Phase of Q against I, less 90 degrees
      - 2 deg
-     - 0.95 deg at ss_hot, 5.06 GHz (0.23 to 0.95)
+     - 0.51 deg at ss_hot, 5.06 GHz (0.18 to 0.51)
      - extracted
      - iq_phase_error
    * - Amplitude of Q against I
      - 0.5 dB
-     - 0.037 dB at ss_hot, 5.06 GHz
+     - 0.016 dB at ss_cold, 4.70 GHz
      - extracted
      - iq_amplitude_error
    * - The same at 4.88 GHz, 8-sample mismatch run at tt
      - divides, 3 deg, 1 dB
-     - all 8 divide with Q lagging, 2.96 deg, 0.41 dB
+     - all 8 divide with Q lagging, 2.66 deg, 0.43 dB
      - extracted
      - iq_mismatch_divides, iq_mismatch_phase, iq_mismatch_amplitude
    * - Supply current, tt, test path off
      - 24 mA
-     - 22.0 mA
+     - 21.9 mA
      - extracted
      - iq_supply_current
    * - iq_en raised at 10 ns with I locked, 4.70 and 5.06 GHz
      - Q lags, both divide
-     - Q lags and both divide in all 8 runs, no restart
+     - Q lags and both divide in all 8 runs (the runs above)
      - extracted
      - iq_enable, iq_enable_divides
    * - Q forced to start leading, 4.88 GHz, 80 ns run
@@ -314,17 +315,17 @@ named otherwise:
      - iq_restart, iq_restart_divides, iq_restart_seen
    * - Outputs with no input
      - 20 mV pp
-     - 4.9 mV on outq at ss_hot (restart steps)
+     - 0.0020 mV at ss_cold, no restart
      - extracted
      - iq_quiet
    * - The same, 8-sample mismatch run at ff_cold
      - 20 mV pp
-     - 56.1 mV on outq at ff_cold, 3 of 8 samples over, missed
+     - 5.39 mV on outq at ff_cold (one sample restarted)
      - extracted
      - iq_quiet_mismatch
    * - Test-mode count of the Q output, iq_lag after it
      - 5 to 7, high
-     - count 6 and iq_lag high at all four
+     - count 6 to 7 and iq_lag high at all four
      - extracted, RTL in d_cosim
      - iq_test_count, iq_test_lag
    * - Coupling: Re(j k) and \|k\| at fout, round trip with the VCO off
@@ -334,21 +335,21 @@ named otherwise:
      - iq_coupling_sign, iq_coupling_size, iq_coupling_round_trip
    * - Receive sensitivity at 4.88 GHz, both outputs divide and Q lags
      - 120 mV
-     - 87.2 mV at ss_hot (54.5 to 87.2 mV), on commit 073521e
+     - 87.2 mV at ss_hot (56.0 to 87.2 mV), on commit dbe7e10
      - extracted
      - runs/iq_sensitivity.csv
 
-The figures above are from the CI run. The detector changed after it
-(commit 80fd019): it restarts the Q core only while I has edges, so with no
-VCO the Q core stays on, and iq_quiet_mismatch reads 5.47 mV at worst,
-although one sample is still restarted (doc/notes/iq-quiet-restart-steps.rst).
-At the crossing corners ss_hot_low and sf_tt receive mode now divides with
-Q lagging, but at ss_hot_low the phase and amplitude errors are over the
-crossing rows' limits (runs/crossings.md), so receive mode is not yet
-specified at those crossings. The
-sign sweep (``make iq-sign``, 32 runs) and the start sweep (``make
-iq-start``, 16 runs) ended with Q lagging and both outputs dividing in every
-run, on commit 073521e (runs/iq_sign.csv, runs/iq_start.csv).
+With no VCO the detector reads a still I and leaves the Q core on, so both
+outputs stay still. In one of the eight mismatch samples the detector's own
+offset reads I as running and restarts the Q core, which gives the 5.39 mV
+above (doc/notes/iq-quiet-restart-steps.rst). The mismatch phase has little
+margin: the steady errors of the eight samples reach 2.57 degrees against 3
+(doc/notes/iq-mismatch-phase-settling.rst). At all six crossing corners
+receive mode divides with Q lagging within 2 degrees and 0.5 dB
+(runs/crossings.md). The sign sweep (``make iq-sign``, 32 runs) and the
+start sweep (``make iq-start``, 16 runs) ended with Q lagging and both
+outputs dividing in every run, on commit dbe7e10 (runs/iq_sign.csv,
+runs/iq_start.csv).
 
 The model's lock band at 200 mV is 3.12 to 7.67 GHz at tt, 2.80 to 7.30 GHz
 at ss_cold, 2.82 to 6.79 GHz at ss_hot and 3.92 to 9.65 GHz at ff_cold

@@ -39,7 +39,7 @@ def main():
         path = record()
         time, vin, vout, voutq = iq.read_record(path)
         found = iq.figures(iq.measure(time, vin, vout, voutq, divides.WINDOW_START,
-                                      divides.WINDOW_PERIODS))
+                                      divides.WINDOW_PERIODS, last=True))
     except (plots.PlotError, divides.RecordError) as error:
         print(f"iq_plot: {error}", file=sys.stderr)
         return 1

@@ -23,7 +23,7 @@ The Q loop is a second input buffer and a second drawn core, with lo_p and lo_n 
 
 ## Results
 
-The core (mixer, TIA, followers, the loop return and the gm-gate bias) is drawn in Magic, and every transistor row below simulates its extracted netlist with capacitance (`make layout`), in both loops. The bias block, the input buffers, the coupling networks, the detector, the prescaler and the converter are simulated from their schematics. signoff's output labels these rows "on the schematic", although each run's cells.spice holds the extracted core. Figures are from `signoff run signoff/rivdiv.toml` in `.ci/run` on a clean clone of 7dbb2d4 (runs/ci.md), at the recorded trim codes (0 at tt, ss_cold and ff_cold, 5 at ss_hot). Corners are tt, ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C). Drives are peak differential at the 50 ohm source, swings peak-to-peak differential. The datasheet, doc/datasheet.rst, gives the same figures with the curves.
+The core (mixer, TIA, followers, the loop return and the gm-gate bias) is drawn in Magic, and every transistor row below simulates its extracted netlist with capacitance (`make layout`), in both loops. The bias block, the input buffers, the coupling networks, the detector, the prescaler and the converter are simulated from their schematics. signoff's output labels these rows "on the schematic", although each run's cells.spice holds the extracted core. Figures are from `signoff run signoff/rivdiv.toml` in `.ci/run` on a clean clone of faccbde (runs/ci.md), at the recorded trim codes (0 at tt, ss_cold and ff_cold, 5 at ss_hot). Corners are tt, ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C). Drives are peak differential at the 50 ohm source, swings peak-to-peak differential. The datasheet, doc/datasheet.rst, gives the same figures with the curves.
 
 Transmit mode (iq_en low, the Q side idle on the I loop's nodes):
 
@@ -36,7 +36,7 @@ Transmit mode (iq_en low, the Q side idle on the I loop's nodes):
 | Band edges in mismatch, 5.06 GHz at ss_hot and 4.70 GHz at ff_cold, 200 mV (`divides_mismatch_edges_ss_hot`, `divides_mismatch_edges_ff_cold`, own rows) | divides | 16 of 16 and 16 of 16 divide | extracted core | met |
 | Divides 4.70, 4.88, 5.06 GHz, 300 mV (`divides_overdrive`, own row) | divides | 12 of 12 divide | extracted core | met |
 | Sensitivity at 4.88 GHz (`sensitivity`) | 120 mV or less | 100.5 mV at ss_hot (63.4 to 100.5 mV) | extracted core | met |
-| Output swing into the LO buffer (`output_swing`) | 300 mV pp or more | 501.6 mV at ss_cold, 5.06 GHz | extracted core | met |
+| Output swing into the LO buffer (`output_swing`) | 300 mV pp or more | 499.3 mV at ss_cold, 5.06 GHz | extracted core | met |
 | Output with no input (`quiet_output`, `quiet_mismatch`) | 20 mV pp or less | 0.0016 mV | extracted core | met |
 | Bias start-up from a supply ramp (`bias_startup`) | starts | starts at all four | extracted core | met |
 | Supply current, tt, test path off (`supply_current`) | 16 mA or less | 11.3 mA | extracted core | met |
@@ -44,42 +44,42 @@ Transmit mode (iq_en low, the Q side idle on the I loop's nodes):
 | Test-mode count at 4.88 GHz (`test_count`, `test_pass`) | 5 to 7, pass | 6 and pass at all four | extracted core, RTL in d_cosim | met |
 | Test mode with no input (`test_dead_divider`, `test_dead_count`, own rows) | pass low, count 0 | pass 0 and count 0 at all four | extracted core, RTL in d_cosim | met |
 | Prescaler with no LO (`prescaler_idle`, `prescaler_idle_mismatch`, own rows) | no edge | no edge, also in 48 mismatch runs | schematic (prescaler) | met |
-| Model's upper lock edge at 200 mV against the transistors, tt (`model_agreement`) | within 5% | 0.19% | model, extracted core | met |
-| Model's margin at 4.70 and 5.06 GHz, 200 mV (`model_band`, own row) | 1 or more | 1.76 at ff_cold, 4.70 GHz | model | met |
-| Model's margin at 4.88 GHz, 120 mV (`model_sensitivity`, own row) | 1 or more | 1.33 at ss_hot | model | met |
+| Model's upper lock edge at 200 mV against the transistors, tt (`model_agreement`) | within 5% | 0.35% | model, extracted core | met |
+| Model's margin at 4.70 and 5.06 GHz, 200 mV (`model_band`, own row) | 1 or more | 1.79 at ff_cold, 4.70 GHz | model | met |
+| Model's margin at 4.88 GHz, 120 mV (`model_sensitivity`, own row) | 1 or more | 1.32 at ss_hot | model | met |
 | Logic bench and reset test (`logic_bench`, `logic_reset`) | 0 failures, 0 unknown | 0 failures, 0 unknown | RTL | met |
 | Routed test logic, violations (`flow_violations`) | 0 | 0 | routed layout | met |
 | Worst setup and hold slack, slow and fast Liberty, 5% derate (`flow_setup_slack`, `flow_hold_slack`) | 0 ns or more | 0.153 ns setup (slow), 0.115 ns hold (fast) | routed layout | met |
 | Stretch: 4.4 and 5.3 GHz at tt (`wide_band`) | divides | divides | extracted core | met |
 | Stretch: sensitivity 80 mV (`sensitivity_80mv`) | 80 mV or less | 100.5 mV at ss_hot | extracted core | missed |
 
-The idle Q side loads the I loop (the coupling networks, the detector's inputs, the Q prescaler input), which took the transmit sensitivity at ss_hot from 85.7 mV to 100.5 mV and the worst swing from 546.7 to 501.6 mV (CI runs of 3aea90d and 7dbb2d4).
+The idle Q side loads the I loop (the coupling networks, the detector's inputs, the Q prescaler input), which took the transmit sensitivity at ss_hot from 85.7 mV to 100.5 mV and the worst swing from 546.7 to about 500 mV (CI runs of 3aea90d and 7dbb2d4; 499.3 mV now).
 
-Receive mode (iq_en high). The divide_iq bench raises iq_en at 1 ns with the VCO running, as the radio does, and reads both outputs over the last 32 output periods of a 60 ns run:
+Receive mode (iq_en high). The divide_iq bench raises iq_en at 10 ns with the VCO running and I locked, as the radio does, and reads both outputs over the last 32 output periods of an 80 ns run:
 
 | Row | Limit | Result, worst corner | Netlist | Status |
 |---|---|---|---|---|
 | Both outputs divide 4.70, 4.88, 5.06 GHz, 200 mV (`iq_divides`), Q lags (`iq_lags`) | divides, lags | both divide and Q lags at all 12 points | extracted cores | met |
-| Phase of Q against I less 90 degrees, same runs (`iq_phase_error`) | 2 deg | 0.95 deg at ss_hot, 5.06 GHz (0.23 to 0.95) | extracted cores | met |
-| Amplitude of Q against I, same runs (`iq_amplitude_error`) | 0.5 dB | 0.037 dB at ss_hot, 5.06 GHz | extracted cores | met |
-| Same at 4.88 GHz, 8-sample mismatch run at tt (`iq_mismatch_divides`, `iq_mismatch_phase`, `iq_mismatch_amplitude`) | divides, 3 deg, 1 dB | all 8 divide with Q lagging, 2.96 deg, 0.41 dB | extracted cores | met |
-| Supply current, tt (`iq_supply_current`) | 24 mA | 22.0 mA | extracted cores | met |
-| iq_en rising at 10 ns with I locked, 4.70 and 5.06 GHz (`iq_enable`, `iq_enable_divides`) | Q lags, both divide | Q lags and both divide in all 8 runs, no restart | extracted cores | met |
+| Phase of Q against I less 90 degrees, same runs (`iq_phase_error`) | 2 deg | 0.51 deg at ss_hot, 5.06 GHz (0.18 to 0.51) | extracted cores | met |
+| Amplitude of Q against I, same runs (`iq_amplitude_error`) | 0.5 dB | 0.016 dB at ss_cold, 4.70 GHz | extracted cores | met |
+| Same at 4.88 GHz, 8-sample mismatch run at tt (`iq_mismatch_divides`, `iq_mismatch_phase`, `iq_mismatch_amplitude`) | divides, 3 deg, 1 dB | all 8 divide with Q lagging, 2.66 deg, 0.43 dB | extracted cores | met |
+| Supply current, tt (`iq_supply_current`) | 24 mA | 21.9 mA | extracted cores | met |
+| iq_en rising at 10 ns with I locked, 4.70 and 5.06 GHz (`iq_enable`, `iq_enable_divides`) | Q lags, both divide | Q lags and both divide in all 8 runs (the same runs as above at 4.70 and 5.06 GHz) | extracted cores | met |
 | Q forced to start leading, 4.88 GHz (`iq_restart`, `iq_restart_divides`, `iq_restart_seen`) | Q lags and divides at the end, a restart seen | Q lags and both divide at the end at all four, 1 or 2 restarts | extracted cores | met |
-| No input (`iq_quiet`) | 20 mV pp on both outputs | 4.9 mV on outq at ss_hot (restart steps) | extracted cores | met |
-| No input, 8-sample mismatch run at ff_cold (`iq_quiet_mismatch`) | 20 mV pp on both outputs | 56.1 mV on outq at ff_cold, 3 of 8 samples over | extracted cores | missed, pending |
-| Test mode with iq_en high: count from the Q output, iq_lag (`iq_test_count`, `iq_test_lag`) | 5 to 7, high | count 6 and iq_lag high at all four | extracted cores, RTL in d_cosim | met |
+| No input (`iq_quiet`) | 20 mV pp on both outputs | 0.0020 mV at ss_cold, no restart | extracted cores | met |
+| No input, 8-sample mismatch run at ff_cold (`iq_quiet_mismatch`) | 20 mV pp on both outputs | 5.39 mV on outq at ff_cold (sample 4, still restarted), the other 7 under 0.001 mV | extracted cores | met |
+| Test mode with iq_en high: count from the Q output, iq_lag (`iq_test_count`, `iq_test_lag`) | 5 to 7, high | count 6 to 7 and iq_lag high at all four | extracted cores, RTL in d_cosim | met |
 | Coupling: Re(j k), \|k\| at fout, round trip (`iq_coupling_sign`, `iq_coupling_size`, `iq_coupling_round_trip`) | 0.1 or more, 0.35, 0.25 | 0.141 at ss_cold, 0.231 at ff_cold, 0.099 at ss_cold | extracted core (AC) | met |
 
-iq_mismatch and iq_quiet's mismatch run take 8 samples, not the 16 of the plan, to save CI time; even so CI is over its aim (runs/ci.md, signoff/pending). The detector changed after the CI run above (commit 80fd019): it restarts the Q core only while I has edges, and its reading stage has the drain room it lacked at the crossings. Run with signoff sim on that commit, iq_quiet reads 0.0007 to 0.0020 mV with no restart at the four corners and iq_quiet_mismatch 5.47 mV at worst, although one of its 8 samples is still restarted with no VCO (doc/notes/iq-quiet-restart-steps.rst). At the crossings ss_hot_low and sf_tt, where the old detector read a lagging Q as bad, both outputs now divide with Q lagging, but at ss_hot_low the phase and amplitude errors (2.81 degrees, -1.26 dB) are over the crossing rows' limits (doc/notes/iq-detect-crossing-misread.rst). The other receive rows' figures on that commit are in runs/iq_detect.md.
+iq_mismatch and iq_quiet's mismatch run take 8 samples, not the 16 of the plan, to save CI time. The mismatch phase has a thin margin: fitted to each sample's settling, the steady errors reach 2.57 degrees against 3, so a 16-sample run may find one over (doc/notes/iq-mismatch-phase-settling.rst). With no VCO the detector reads a still I, leaves the Q core on and holds iq_lag high, so the receive outputs stay as quiet as transmit's. In one of the 8 mismatch samples the detector's own offset still reads I as running and restarts the Q core, which costs 5.39 mV (doc/notes/iq-quiet-restart-steps.rst). At all six crossing corners receive mode divides with Q lagging within 2 degrees and 0.5 dB, since the Q side's steering switches were sized at ss, 85 C and low poly (runs/crossings.md, doc/notes/iq-crossing-quadrature.rst); ff_cold_high reads 2.00 degrees, still settling at the end of the record. A start with iq_en already high, outside the procedure, ended with Q lagging in all 16 mismatch samples at tt, but one read 3.07 degrees (signoff/pending).
 
-The recorded receive-mode sweeps are on commit 073521e, the circuits before the gate-bias resistors changed and with divide_iq raising iq_en at the start (a simultaneous start): `make iq-sign` (both cores seeded alike, the Q seed delayed by 0 to 7 eighths of an output period, 4.88 GHz, 200 mV) ended with Q lagging and both dividing in all 32 runs, with no restart; `make iq-start` (the VCO starting with iq_en high, 4.70 and 5.06 GHz, 120 and 300 mV) in all 16 runs; `make iq-sensitivity` gave 67.9, 56.0, 87.2 and 54.5 mV at tt, ss_cold, ss_hot and ff_cold (runs/iq_sign.csv, runs/iq_start.csv, runs/iq_sensitivity.csv). They were not rerun on the final circuits.
+The receive-mode sweeps were run on the final circuits (commit dbe7e10, the receive divide record still 69 ns long). `make iq-sign` (both cores seeded alike, the Q seed delayed by 0 to 7 eighths of an output period, 4.88 GHz, 200 mV) ended with Q lagging and both dividing in all 32 runs, with no restart. All eight delays gave the same figures at each corner, because the Q tails come on about 10 ns after iq_en as the mirrors charge them, by when the seed has died away, and Q grows from I alone. `make iq-start` (the VCO starting with iq_en high, 4.70 and 5.06 GHz, 120 and 300 mV) lagged in all 16 runs. `make iq-sensitivity` gave 72.3, 60.5, 87.2 and 56.0 mV at tt, ss_cold, ss_hot and ff_cold (runs/iq_sign.csv, runs/iq_start.csv, runs/iq_sensitivity.csv).
 
 The model's margins are those of the divided mode at the growth rate that the divide bench needs (model/blocks.py). The five planted faults are caught in the same run: a stuck bias start-up (`bias_startup`), input-buffer loads written a tenth of their length (`model_sensitivity`), coupling resistors written ten times too long (`iq_coupling_sign`), a restart that keeps the old count in the test logic (`logic_bench`), and crossed quad drains in the core's layout (LVS, signoff/core.toml). A first receive-mode slip, the Q-into-I coupling written straight, is not caught by `iq_lags` and is kept as a listed miss (runs/coupling_faults.md).
 
 The drawn core (`signoff run signoff/core.toml`) has no DRC error, matches LVS, and divides 4.88 GHz on its own bench at every corner (`core_divide`). At the crossing corner ff, 85 C, 1.71 V the prescaler stays still with no LO and the TIA has its phase margin (signoff/crossings.toml).
 
-The loop-gain model (model/) takes the loop's complex gains between fout, 3 fout and 5 fout from runs of the extracted core opened at fb, with the input buffer driving the quad, at the corner that is being judged. The drive at fb grows at the rate that the divide bench needs, ln(100 mV / seed) over the 7 ns from the seed to the bench's window, so a margin above 1 means that the divided mode reaches the bench's swing in time. From these gains it finds the lock band at 200 mV and the sensitivity against input frequency. In CI on 7dbb2d4 its upper edge at tt is within 0.19% of the bisected edge of the whole extracted rivdiv. The recorded band (3.12 to 7.67 GHz at tt) and sensitivity curves (runs/model.md, runs/model_curve.csv) are from commit bbeda19, before the receive mode, and were not rerun. The divide benches run with 4 ps steps, which gave the same sensitivities and swings within 0.1% of the 2 ps runs (runs/timestep.md).
+The loop-gain model (model/) takes the loop's complex gains between fout, 3 fout and 5 fout from runs of the extracted core opened at fb, with the input buffer driving the quad, at the corner that is being judged. The drive at fb grows at the rate that the divide bench needs, ln(100 mV / seed) over the 7 ns from the seed to the bench's window, so a margin above 1 means that the divided mode reaches the bench's swing in time. From these gains it finds the lock band at 200 mV and the sensitivity against input frequency. In CI on faccbde its upper edge at tt is within 0.35% of the bisected edge of the whole extracted rivdiv. The recorded band (3.12 to 7.67 GHz at tt) and sensitivity curves (runs/model.md, runs/model_curve.csv) are from commit bbeda19, before the receive mode, and were not rerun. The division benches step at 8 ps, and finer above 5 GHz, which gave the same sensitivities and division verdicts as 4 ps, swings within 0.4% and receive figures within 0.003 degrees (runs/timestep.md). The model's dummy core, the load that the return and the Q core put on out, takes copies of the core's bias currents in place of a second bias block.
 
 The test logic goes through the kit's stock OpenROAD flow with a slow and a fast Liberty corner and a 5% derate (flow/README.rst). The flow's own `make lvs` fails as installed, so it is not run.
 
@@ -128,7 +128,7 @@ Other targets:
 
 The crossing corners (slow and fast devices against the other corner of the passives and of the supply) are not in CI. `signoff run benches/crossings.toml` runs each block's shortest bench at all six of them, and runs/crossings.md records the result. The two cases that missed there on the first cut are rows of signoff/crossings.toml, which CI runs.
 
-`.ci/run` installs what it needs, runs `make test`, builds, runs `signoff run` on every configuration in signoff/ (rivdiv.toml, core.toml and crossings.toml) and prints the pending list.
+`.ci/run` installs what it needs, runs `make test`, builds, runs `signoff run` on every configuration in signoff/ (rivdiv.toml, core.toml and crossings.toml) and prints the pending list. On a clean clone of faccbde it took 29.5 minutes and 199 CPU minutes on 8 cores, within the aim of 30 minutes and 200 CPU minutes but with little to spare (runs/ci.md).
 
 ## Files
 

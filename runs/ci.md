@@ -18,12 +18,36 @@ Each line is one run of `.ci/run` on a fresh clone on the 8-core development mac
 | 3aea90d | 1778 s | rivdiv PASS (26 of 26 rows, 3 of 3 planted faults caught); core PASS; crossings PASS; .ci/run exit 0. After a review: the prescaler_bias bench takes the shared set-up, the sensitivity search uses the model's bisection, and three notes. Every figure equals that of 2cb0d48 to within 2 parts in a million |
 | 194d2a7 | 3241 s, 332 CPU minutes | rivdiv FAIL: 43 of 48 rows met. The receive mode's mismatch run at tt (divide_iq with iq_en high from the start) ended with Q leading in 3 of 16 samples, iq_quiet_mismatch read up to 56 mV at ff_cold, and iq_test_lag printed no figure (its deck compared with the node vdd, not the supply's value); 4 of 4 planted faults caught; core PASS; crossings PASS; .ci/run exit 1. Other runs shared the machine (receive-mode sweeps, a solver trial, up to 6 more ngspice processes), so the wall time is long |
 | 7dbb2d4 | 3412 s, 377 CPU minutes | rivdiv OPEN: 47 of 48 rows met, the one miss (iq_quiet_mismatch, 56.1 mV at ff_cold) on the pending list; 4 of 4 planted faults caught; core PASS; crossings PASS; .ci/run exit 0. Over the aim of 30 minutes and 200 CPU minutes. Up to 9 more ngspice processes of a mismatch check, a test-mode check and the crossing runs shared the machine for about 25 minutes of it |
+| 8d33495 | 1672 s, 191 CPU minutes | rivdiv FAIL: 47 of 48 rows met; iq_mismatch_phase read 3.04 and 3.01 degrees in two of the 8 samples, whose phase was still settling at the end of the 69 ns record (design review D28); 4 of 4 planted faults caught; core PASS; crossings PASS; .ci/run exit 1. The first run with the division benches at 8 ps, the model's lighter open-loop deck, the paced no-input test benches, the changed detector and the widened steering switches |
+| 7af5d78 | 1667 s, 196 CPU minutes | rivdiv FAIL: iq_mismatch_phase met at 2.66 degrees with the 80 ns record, but iq_restart at ss_cold gave no value, since ngspice failed on a last step of 1e-23 s at the stop time (design review D29); 4 of 4 planted faults caught; core PASS; crossings PASS; .ci/run exit 1 |
+| faccbde | 1767 s, 199 CPU minutes | rivdiv PASS (48 of 48 rows, 4 of 4 planted faults caught); core PASS; crossings PASS; .ci/run exit 0. Nothing else ran on the machine |
 
-The commits after 7dbb2d4 change only the README, the datasheet, the design review, notes, the records in runs/, comments in signoff/rivdiv.toml, the wording of signoff/pending's rows and two own pending rows (crossing_detect, iq_start_mismatch) that no configuration reads, so the run of 7dbb2d4 stands for them. No whole CI run was made on the last commit.
+The run of faccbde is within the aim of 30 minutes and 200 CPU minutes on 8 cores, with little to spare in either: its wall time was 1767 s and its CPU time 198.8 minutes. The two runs before it, with a shorter receive record in the first, took 191 and 196 CPU minutes. At 199 CPU minutes a 2-core machine needs about 100 minutes, within CI's two hours. The commits after faccbde change only the README, the datasheet, the I/Q plot's title (tools/iq_plot.py read its phase from the first window instead of the last) and this record, so the run of faccbde stands for them.
 
-## Receive mode's cost
+## Where the CPU time goes
 
-The receive mode was added on top of the run of 3aea90d (1778 s and about 161 CPU minutes). Its idle Q side sits on every transmit run, and it makes a 24 ns divide run about twice as long. On copies of one divide deck at tt run side by side, the detector alone took about 30% of the run, the Q core and its buffer about 15%, and the rest of the Q side (coupling networks and Q bias mirrors) the remainder of the roughly 40% that the whole Q side costs. The receive rows add about 60 CPU minutes, chiefly divide_iq (20 runs of 60 ns), the start and restart benches (12 runs of 60 and 80 ns) and the test mode with iq_en high (4 runs). The quiet and test-mode benches were shortened and KLU adopted (runs/bench_time.md), and iq_mismatch and iq_quiet's mismatch run take 8 samples instead of 16. Even so the run of 7dbb2d4 took 377 CPU minutes, so a 2-core machine would need about three hours, over CI's two hours. Per bench, each run's wall time in that run (from its deck to its log) was summed, 493 minutes over all simulated runs, and scaled by 0.69 so that the sum matches the measured CPU time less about 35 minutes of tests, build, flow and logic; these are estimates, not measured per bench: divide 106 runs, about 101 CPU minutes; model and model_margin 127 runs, about 98; divide_iq, iq_settle and iq_restart 32 runs, about 58; sensitivity 4 bisections of 8 runs, about 31; testmode 12 runs, about 24; prescaler_idle 52 runs, about 20; quiet and iq_quiet 32 runs, about 7; coupling and tia_loop under 1; the flow about 19 on two threads. This is on the pending list.
+The receive mode doubled the cost of every run of the whole circuit and added its own rows, and the run of 7dbb2d4 took 377 CPU minutes. Four changes brought it under 200 (design review D27). The division benches step at 8 ps instead of 4 ps, finer above 5 GHz (runs/timestep.md). The model's open-loop deck feeds its dummy core from copies of the core's bias currents instead of a second bias block. The no-input runs of prescaler_idle and testmode step at up to 50 ps (runs/bench_time.md). The enable rows read the receive divide bench's own runs.
+
+The split below is for the run of faccbde. Each run's wall time (from its deck to its log) was summed for each bench, 223 minutes over all simulated runs, and scaled by 0.83 so that the sum matches the measured 198.8 CPU minutes less the flow (8.3 minutes from its logs) and the tests, build and the two small configurations (4.8 minutes, measured apart on the same clone afterwards). These are estimates, not measured per bench.
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| divide | 106 | 54.0 |
+| divide_iq | 20 | 26.4 |
+| model_margin | 60 | 26.0 |
+| model | 67 | 21.1 |
+| testmode | 12 | 19.0 |
+| sensitivity | 32 | 15.0 |
+| quiet | 20 | 6.2 |
+| iq_restart | 4 | 5.2 |
+| prescaler_idle | 52 | 4.2 |
+| iq_quiet | 12 | 2.5 |
+| coupling, tia_loop | 8 | 0.6 |
+| planted faults (quiet, model_margin, coupling) | 28 | 5.4 |
+| flow | | 8.3 |
+| tests, build, core and crossings configurations | | 4.8 |
+
+iq_mismatch and iq_quiet's mismatch run still take 8 samples instead of 16.
 
 ## Release run
 
