@@ -310,7 +310,7 @@ named otherwise:
      - iq_enable, iq_enable_divides
    * - Q forced to start leading, 4.88 GHz, 80 ns run
      - Q lags at the end, a restart seen
-     - Q lags and both divide at the end at all four, 1 or 2 restarts
+     - Q lags and both divide at the end at all four, one restart at each
      - extracted
      - iq_restart, iq_restart_divides, iq_restart_seen
    * - Outputs with no input

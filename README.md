@@ -65,15 +65,15 @@ Receive mode (iq_en high). The divide_iq bench raises iq_en at 10 ns with the VC
 | Same at 4.88 GHz, 8-sample mismatch run at tt (`iq_mismatch_divides`, `iq_mismatch_phase`, `iq_mismatch_amplitude`) | divides, 3 deg, 1 dB | all 8 divide with Q lagging, 2.66 deg, 0.43 dB | extracted cores | met |
 | Supply current, tt (`iq_supply_current`) | 24 mA | 21.9 mA | extracted cores | met |
 | iq_en rising at 10 ns with I locked, 4.70 and 5.06 GHz (`iq_enable`, `iq_enable_divides`) | Q lags, both divide | Q lags and both divide in all 8 runs (the same runs as above at 4.70 and 5.06 GHz) | extracted cores | met |
-| Q forced to start leading, 4.88 GHz (`iq_restart`, `iq_restart_divides`, `iq_restart_seen`) | Q lags and divides at the end, a restart seen | Q lags and both divide at the end at all four, 1 or 2 restarts | extracted cores | met |
+| Q forced to start leading, 4.88 GHz (`iq_restart`, `iq_restart_divides`, `iq_restart_seen`) | Q lags and divides at the end, a restart seen | Q lags and both divide at the end at all four, one restart at each | extracted cores | met |
 | No input (`iq_quiet`) | 20 mV pp on both outputs | 0.0020 mV at ss_cold, no restart | extracted cores | met |
 | No input, 8-sample mismatch run at ff_cold (`iq_quiet_mismatch`) | 20 mV pp on both outputs | 5.39 mV on outq at ff_cold (sample 4, still restarted), the other 7 under 0.001 mV | extracted cores | met |
 | Test mode with iq_en high: count from the Q output, iq_lag (`iq_test_count`, `iq_test_lag`) | 5 to 7, high | count 6 to 7 and iq_lag high at all four | extracted cores, RTL in d_cosim | met |
 | Coupling: Re(j k), \|k\| at fout, round trip (`iq_coupling_sign`, `iq_coupling_size`, `iq_coupling_round_trip`) | 0.1 or more, 0.35, 0.25 | 0.141 at ss_cold, 0.231 at ff_cold, 0.099 at ss_cold | extracted core (AC) | met |
 
-iq_mismatch and iq_quiet's mismatch run take 8 samples, not the 16 of the plan, to save CI time. The mismatch phase has a thin margin: fitted to each sample's settling, the steady errors reach 2.57 degrees against 3, so a 16-sample run may find one over (doc/notes/iq-mismatch-phase-settling.rst). With no VCO the detector reads a still I, leaves the Q core on and holds iq_lag high, so the receive outputs stay as quiet as transmit's. In one of the 8 mismatch samples the detector's own offset still reads I as running and restarts the Q core, which costs 5.39 mV (doc/notes/iq-quiet-restart-steps.rst). At all six crossing corners receive mode divides with Q lagging within 2 degrees and 0.5 dB, since the Q side's steering switches were sized at ss, 85 C and low poly (runs/crossings.md, doc/notes/iq-crossing-quadrature.rst); ff_cold_high reads 2.00 degrees, still settling at the end of the record. A start with iq_en already high, outside the procedure, ended with Q lagging in all 16 mismatch samples at tt, but one read 3.07 degrees (signoff/pending).
+iq_mismatch and iq_quiet's mismatch run take 8 samples, not the 16 of the plan, to save CI time. The mismatch phase has a thin margin: fitted to each sample's settling, the steady errors reach 2.57 degrees against 3, so a 16-sample run may find one over (doc/notes/iq-mismatch-phase-settling.rst). With no VCO the detector reads a still I, leaves the Q core on and holds iq_lag high, so the receive outputs stay as quiet as transmit's. In one of the 8 mismatch samples the detector's own offset still reads I as running and restarts the Q core, which costs 5.39 mV (doc/notes/iq-quiet-restart-steps.rst). At all six crossing corners receive mode divides with Q lagging within 2 degrees and 0.5 dB, since the Q side's steering switches were sized at ss, 85 C and low poly (runs/crossings.md, doc/notes/iq-crossing-quadrature.rst); ff_cold_high read 2.00 degrees with the 69 ns record, still settling at its end. A start with iq_en already high, outside the procedure, ended with Q lagging in all 16 mismatch samples at tt, but one read 3.07 degrees (signoff/pending).
 
-The receive-mode sweeps were run on the final circuits (commit dbe7e10, the receive divide record still 69 ns long). `make iq-sign` (both cores seeded alike, the Q seed delayed by 0 to 7 eighths of an output period, 4.88 GHz, 200 mV) ended with Q lagging and both dividing in all 32 runs, with no restart. All eight delays gave the same figures at each corner, because the Q tails come on about 10 ns after iq_en as the mirrors charge them, by when the seed has died away, and Q grows from I alone. `make iq-start` (the VCO starting with iq_en high, 4.70 and 5.06 GHz, 120 and 300 mV) lagged in all 16 runs. `make iq-sensitivity` gave 72.3, 60.5, 87.2 and 56.0 mV at tt, ss_cold, ss_hot and ff_cold (runs/iq_sign.csv, runs/iq_start.csv, runs/iq_sensitivity.csv).
+The receive-mode sweeps were run on the final circuits (commit dbe7e10, the receive divide record still 69 ns long). `make iq-sign` (both cores seeded alike, the Q seed delayed by 0 to 7 eighths of an output period, 4.88 GHz, 200 mV) ended with Q lagging and both dividing in all 32 runs, with no restart. All eight delays gave the same figures at each corner, because the Q core's tails come on only about 10 ns after iq_en (the divide_iq record at tt), by when the seed has died away, and Q grows from I alone. `make iq-start` (the VCO starting with iq_en high, 4.70 and 5.06 GHz, 120 and 300 mV) lagged in all 16 runs. `make iq-sensitivity` gave 72.3, 60.5, 87.2 and 56.0 mV at tt, ss_cold, ss_hot and ff_cold (runs/iq_sign.csv, runs/iq_start.csv, runs/iq_sensitivity.csv).
 
 The model's margins are those of the divided mode at the growth rate that the divide bench needs (model/blocks.py). The five planted faults are caught in the same run: a stuck bias start-up (`bias_startup`), input-buffer loads written a tenth of their length (`model_sensitivity`), coupling resistors written ten times too long (`iq_coupling_sign`), a restart that keeps the old count in the test logic (`logic_bench`), and crossed quad drains in the core's layout (LVS, signoff/core.toml). A first receive-mode slip, the Q-into-I coupling written straight, is not caught by `iq_lags` and is kept as a listed miss (runs/coupling_faults.md).
 
