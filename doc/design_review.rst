@@ -5,7 +5,7 @@ The plan was reviewed twice before design work, by reviewers who saw only the
 requirements and the plan and worked concrete cases through it. Each finding
 below has the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it now. R1 to R10 come from the first review, S1
-to S4 from the second. D1 to D29 were found during the design and are kept
+to S4 from the second. D1 to D30 were found during the design and are kept
 here in the same form. V1 to V9 come from the review of the changed loop:
 after the first cut missed at ff_cold, the changed loop plan was given, with
 the specification alone, to one reviewer who had no part in it and ran no
@@ -321,3 +321,8 @@ are from the schematic or the extracted core.
      - a run without a value, at random over clones
      - Every division bench stops half a step past its nominal end (doc/notes/division-last-step.rst). The failed deck, with only its stop time changed, finishes with the same figures.
      - every row of the division benches in CI
+   * - D30
+     - In the changed detector, Xsample_i and Xidle_q are whole CML latches that nothing reads. They are there so that outq carries one latch clock and one latch data input, as out does. Their input pairs and tails alone would load the pins the same way with fewer devices, and every run of the whole circuit simulates all of them.
+     - costs CI time; no function lost
+     - Not changed. It was found after the last CI run, and the change would need the receive rows and the quadrature error checked again.
+     - none yet
