@@ -128,7 +128,7 @@ Other targets:
 
 The crossing corners (slow and fast devices against the other corner of the passives and of the supply) are not in CI. `signoff run benches/crossings.toml` runs each block's shortest bench at all six of them, and runs/crossings.md records the result. The two cases that missed there on the first cut are rows of signoff/crossings.toml, which CI runs.
 
-`.ci/run` installs what it needs, runs `make test`, builds, runs `signoff run` on every configuration in signoff/ (rivdiv.toml, core.toml and crossings.toml) and prints the pending list. On a clean clone of faccbde it took 29.5 minutes and 199 CPU minutes on 8 cores, within the aim of 30 minutes and 200 CPU minutes but with little to spare (runs/ci.md).
+`.ci/run` installs what it needs, runs `make test`, builds, runs `signoff run` on every configuration in signoff/ (rivdiv.toml, core.toml and crossings.toml) and prints the pending list. On clean clones of faccbde and 1efde34 (same benches and circuits) it took 29.5 and 27.1 minutes and 199 and 189 CPU minutes on 8 cores, within the aim of 30 minutes and 200 CPU minutes but with little to spare (runs/ci.md).
 
 ## Files
 

@@ -21,8 +21,9 @@ Each line is one run of `.ci/run` on a fresh clone on the 8-core development mac
 | 8d33495 | 1672 s, 191 CPU minutes | rivdiv FAIL: 47 of 48 rows met; iq_mismatch_phase read 3.04 and 3.01 degrees in two of the 8 samples, whose phase was still settling at the end of the 69 ns record (design review D28); 4 of 4 planted faults caught; core PASS; crossings PASS; .ci/run exit 1. The first run with the division benches at 8 ps, the model's lighter open-loop deck, the paced no-input test benches, the changed detector and the widened steering switches |
 | 7af5d78 | 1667 s, 196 CPU minutes | rivdiv FAIL: iq_mismatch_phase met at 2.66 degrees with the 80 ns record, but iq_restart at ss_cold gave no value, since ngspice failed on a last step of 1e-23 s at the stop time (design review D29); 4 of 4 planted faults caught; core PASS; crossings PASS; .ci/run exit 1 |
 | faccbde | 1767 s, 199 CPU minutes | rivdiv PASS (48 of 48 rows, 4 of 4 planted faults caught); core PASS; crossings PASS; .ci/run exit 0. Nothing else ran on the machine |
+| 1efde34 | 1627 s, 189 CPU minutes | rivdiv PASS (48 of 48 rows, 4 of 4 planted faults caught); core PASS; crossings PASS; .ci/run exit 0. Same benches and circuits as faccbde; the commits between change only docs, records, the pending list and the I/Q plot's title. Nothing else ran on the machine |
 
-The run of faccbde is within the aim of 30 minutes and 200 CPU minutes on 8 cores, with little to spare in either: its wall time was 1767 s and its CPU time 198.8 minutes. The two runs before it, with a shorter receive record in the first, took 191 and 196 CPU minutes. At 199 CPU minutes a 2-core machine needs about 100 minutes, within CI's two hours. The commits after faccbde change only the README, the datasheet, the I/Q plot's title (tools/iq_plot.py read its phase from the first window instead of the last) and this record, so the run of faccbde stands for them.
+The run of faccbde is within the aim of 30 minutes and 200 CPU minutes on 8 cores, with little to spare in either: its wall time was 1767 s and its CPU time 198.8 minutes. The two runs before it, with a shorter receive record in the first, took 191 and 196 CPU minutes, and the run of 1efde34, on the same benches and circuits, 1627 s and 188.7 CPU minutes, so the same state varies by about 5%. At 199 CPU minutes a 2-core machine needs about 100 minutes, within CI's two hours. The commits after 1efde34 change only this record, the README and the closing figures.
 
 ## Where the CPU time goes
 
