@@ -19,6 +19,7 @@ from model import blocks, loop, predict
 sys.path.insert(0, str(blocks.ROOT / "tools"))
 
 import budget  # noqa: E402
+import trim  # noqa: E402
 import divider_runs  # noqa: E402
 
 # ngspice runs at once
@@ -116,7 +117,7 @@ def command_band(runs):
 
 def corner_runs(runs, environment=None):
     name = corner_name()
-    return blocks.Corner(name, runs, budget.trim_codes()[name], environment)
+    return blocks.Corner(name, runs, trim.recorded_codes()[name], environment)
 
 
 def command_point(runs):

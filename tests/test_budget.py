@@ -61,18 +61,6 @@ def test_table_names_its_generator_and_every_point():
     assert sum(line.startswith("| ff_cold | 0 | 4.70 | 200 |") for line in text.splitlines()) == 1
 
 
-def test_recorded_trim_codes_are_read():
-    codes = budget.trim_codes()
-    assert set(budget.CORNERS) <= set(codes)
-
-
-def test_missing_trim_code_fails(tmp_path):
-    path = tmp_path / "trim_codes.spice"
-    path.write_text(".param trim_code_tt=0 trim_code_ss_cold=1 trim_code_ss_hot=2\n")
-    with pytest.raises(divider_runs.RunError, match="ff_cold"):
-        budget.trim_codes(path)
-
-
 def write_points(folder, points):
     folder.mkdir(parents=True)
     (folder / "budget.json").write_text(json.dumps(points))
@@ -112,3 +100,15 @@ def test_command_outside_signoff_fails(tmp_path):
                           text=True, env=environment, cwd=tmp_path)
     assert done.returncode != 0
     assert "run this through signoff" in done.stderr
+
+
+def test_corner_code_is_given_or_recorded(monkeypatch):
+    monkeypatch.setattr(budget.trim, "recorded_codes",
+                        lambda: {"tt": 0, "ss_cold": 1, "ss_hot": 5, "ff_cold": 2})
+    monkeypatch.delenv("SIGNOFF_TRIM_CODE", raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER_INDEX", "2")
+    assert budget.corner_code() == 5
+    monkeypatch.setenv("SIGNOFF_CORNER_INDEX", "3")
+    assert budget.corner_code() == 2
+    monkeypatch.setenv("SIGNOFF_TRIM_CODE", "7.0")
+    assert budget.corner_code() == 7

@@ -117,3 +117,49 @@ def test_garbled_step_fails():
 def test_two_codes_fail():
     with pytest.raises(ValueError):
         trim.search_steps(STEPS + "trim_code = 3\n")
+
+
+# recorded codes and the trim bench's figures
+
+def test_recorded_codes_are_read():
+    assert set(trim.CORNERS) <= set(trim.recorded_codes())
+
+
+def test_missing_recorded_code_fails(tmp_path):
+    path = tmp_path / "trim_codes.spice"
+    path.write_text(".param trim_code_tt=0 trim_code_ss_cold=1 trim_code_ss_hot=2\n")
+    with pytest.raises(trim.divider_runs.RunError, match="ff_cold"):
+        trim.recorded_codes(path)
+
+
+def bench_figures(monkeypatch, capsys, found, recorded, index=2):
+    codes = {"tt": 1, "ss_cold": 0, "ss_hot": 6, "ff_cold": 3}
+    codes[trim.CORNERS[index]] = recorded
+    monkeypatch.setenv("SIGNOFF_CORNER_INDEX", str(index))
+    monkeypatch.setattr(trim, "recorded_codes", lambda: codes)
+    monkeypatch.setattr(trim.divider_runs, "environment", lambda: (None, None, None))
+    monkeypatch.setattr(trim, "search", lambda folder, header, netlist: found)
+    status = trim.main([])
+    lines = capsys.readouterr().out.splitlines()
+    return status, dict(line.split(" = ") for line in lines)
+
+
+def test_bench_reports_the_recorded_code(monkeypatch, capsys):
+    status, figures = bench_figures(monkeypatch, capsys, found=5, recorded=5)
+    assert status == 0
+    assert figures == {"trim_code": "5", "trim_found": "1", "trim_recorded": "1"}
+
+
+def test_bench_reports_a_stale_record(monkeypatch, capsys):
+    # the other corners' codes must not be taken for this one's
+    status, figures = bench_figures(monkeypatch, capsys, found=6, recorded=5, index=3)
+    assert status == 0
+    assert figures["trim_recorded"] == "0"
+    status, figures = bench_figures(monkeypatch, capsys, found=4, recorded=5)
+    assert figures["trim_recorded"] == "0"
+
+
+def test_bench_reports_no_code(monkeypatch, capsys):
+    status, figures = bench_figures(monkeypatch, capsys, found=None, recorded=5)
+    assert status == 0
+    assert figures == {"trim_found": "0", "trim_recorded": "0"}

@@ -13,7 +13,6 @@ import json
 import math
 import os
 import pathlib
-import re
 import shlex
 import subprocess
 import sys
@@ -23,6 +22,7 @@ import numpy as np
 import divider_runs
 import divides
 import loop_gain
+import trim
 
 ROOT = divider_runs.ROOT
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
@@ -39,14 +39,6 @@ TABLE = ROOT / "runs" / "loop_budget.md"
 
 def point_name(fin, vin):
     return f"f{fin / 1e9:.2f}_v{vin * 1e3:.0f}".replace(".", "p")
-
-
-def trim_codes(path=ROOT / "benches" / "trim_codes.spice"):
-    found = dict(re.findall(r"trim_code_([a-z_]+)\s*=\s*(\d+)", path.read_text()))
-    missing = [corner for corner in CORNERS if corner not in found]
-    if missing:
-        raise divider_runs.RunError(f"{path}: no trim code for {', '.join(missing)}")
-    return {corner: int(code) for corner, code in found.items()}
 
 
 def budget(records, tones=TONES):
@@ -86,9 +78,17 @@ def run_point(pool, folder, header, netlist, code, fin, vin, tones, drive_phase=
     return futures
 
 
+def corner_code():
+    """The trim code given to the run, or else the one recorded for its corner_index."""
+    if "SIGNOFF_TRIM_CODE" in os.environ:
+        return int(float(os.environ["SIGNOFF_TRIM_CODE"]))
+    index = int(float(os.environ["SIGNOFF_CORNER_INDEX"]))
+    return trim.recorded_codes()[CORNERS[index]]
+
+
 def corner_budget(corner, points, tones=TONES, drive_phase=0.0):
     header, netlist, folder = divider_runs.environment()
-    code = trim_codes()[corner]
+    code = corner_code()
     results = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         pending = [(fin, vin, run_point(pool, folder, header, netlist, code, fin, vin, tones,
@@ -118,8 +118,8 @@ def selected_points():
 
 def command():
     corner = os.environ.get("SIGNOFF_CORNER")
-    if corner not in CORNERS:
-        print(f"budget: corner {corner!r} is not one of {', '.join(CORNERS)}", file=sys.stderr)
+    if not corner or "SIGNOFF_CORNER_INDEX" not in os.environ:
+        print("budget: no corner or corner_index, run this through signoff", file=sys.stderr)
         return 1
     # harmonics kept, as digits (135)
     digits = os.environ.get("SIGNOFF_BUDGET_TONES")

@@ -2,7 +2,9 @@
 """Trim search, as the tester runs it: the lowest code that divides at both band edges.
 
 Run at one corner through signoff (command bench "trim"), it prints
-trim_code. With --record it runs that bench at every corner on rivdiv with the
+trim_found, trim_code when one is found, and trim_recorded, which is 1 when
+the search ends on the code that benches/trim_codes.spice holds for the
+corner's corner_index. With --record it runs that bench at every corner on rivdiv with the
 extracted core, and on the bare schematic for comparison, writes the first
 search's codes to benches/trim_codes.spice, and both searches to runs/trim.csv
 and runs/trim_steps.csv.
@@ -11,6 +13,7 @@ and runs/trim_steps.csv.
 import argparse
 import concurrent.futures
 import csv
+import os
 import re
 import subprocess
 import sys
@@ -22,6 +25,15 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 EDGES = [4.70e9, 5.06e9]
 DRIVE = 0.09
 CODES = range(8)
+
+
+def recorded_codes(path=ROOT / "benches" / "trim_codes.spice"):
+    """The recorded code of each corner, by name."""
+    found = dict(re.findall(r"trim_code_([a-z_]+)\s*=\s*(\d+)", path.read_text()))
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        raise divider_runs.RunError(f"{path}: no trim code for {', '.join(missing)}")
+    return {corner: int(code) for corner, code in found.items()}
 
 
 def lowest_code(decide, codes=CODES, edges=EDGES):
@@ -161,15 +173,24 @@ def main(argv=None):
         return record()
 
     try:
+        index = int(float(os.environ["SIGNOFF_CORNER_INDEX"]))
+        recorded = recorded_codes()[CORNERS[index]]
         header, netlist, folder = divider_runs.environment()
         code = search(folder, header, netlist)
+    except KeyError:
+        print("trim: SIGNOFF_CORNER_INDEX is not set, run this through signoff", file=sys.stderr)
+        return 1
     except divider_runs.RunError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
+
+    # a search that ends without a code is a result, not a failed run
     if code is None:
         print("trim: no code divides at both edges", file=sys.stderr)
-        return 1
-    print(f"trim_code = {code}")
+    else:
+        print(f"trim_code = {code}")
+    print(f"trim_found = {int(code is not None)}")
+    print(f"trim_recorded = {int(code == recorded)}")
     return 0
 
 
