@@ -5,12 +5,15 @@
 XMG1 src_p gm_p tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=72.5 ps=72.5
 XMG2 src_n gm_n tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=72.5 ps=72.5
 
-* switching quad, wide for a low vgs, so the gm pair keeps its vds. At 0.18 um
-* its drains load the TIA input less at balance than at 0.15 um.
-XMQ1 out_p lo_p src_p vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.18 nf=6 ad=5.22 as=5.22 pd=43.4 ps=43.4
-XMQ2 out_n lo_n src_p vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.18 nf=6 ad=5.22 as=5.22 pd=43.4 ps=43.4
-XMQ3 out_n lo_p src_n vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.18 nf=6 ad=5.22 as=5.22 pd=43.4 ps=43.4
-XMQ4 out_p lo_n src_n vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.18 nf=6 ad=5.22 as=5.22 pd=43.4 ps=43.4
+* switching quad, wide for a low vgs, so the gm pair keeps its vds, and for a
+* low overdrive. The constant-gm bias raises its current at 85 C and low
+* poly, where a 120 mV input only half switched a quad of half this width.
+* At 0.15 um its drains loaded the TIA input enough to take the TIA's return
+* ratio under 1 at ff, 85 C, 1.71 V.
+XMQ1 out_p lo_p src_p vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.18 nf=12 ad=10.44 as=10.44 pd=86.76 ps=86.76
+XMQ2 out_n lo_n src_p vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.18 nf=12 ad=10.44 as=10.44 pd=86.76 ps=86.76
+XMQ3 out_n lo_p src_n vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.18 nf=12 ad=10.44 as=10.44 pd=86.76 ps=86.76
+XMQ4 out_p lo_n src_n vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.18 nf=12 ad=10.44 as=10.44 pd=86.76 ps=86.76
 
 * tail, 60 x ib_mix, wide for a low vdsat under the gm pair
 XMREF ib_mix ib_mix vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

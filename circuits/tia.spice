@@ -26,8 +26,9 @@ XMPREF ib_tiap ib_tiap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as
 XMP1 out_p ib_tiap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.4 as=17.4 pd=145 ps=145
 XMP2 out_n ib_tiap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.4 as=17.4 pd=145 ps=145
 
-* Loop low-pass, 72 fF across the outputs. It cuts the divider loop's gain
+* Loop low-pass, 50 fF across the outputs. It cuts the divider loop's gain
 * at fin and 3 fout against fout. The drawn core adds about 70 fF a side of
-* its own, so the MIM is smaller than on the first cut.
-XCLP out_p out_n sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* its own, and the wide quad already takes the 3 fout round trip down at
+* ff_cold, so less is needed here than on the first cut.
+XCLP out_p out_n sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .ends tia

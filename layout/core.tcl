@@ -8,7 +8,7 @@
 # row track.
 set sizes {
     mix_gm     {nfet_01v8_lvt  w 60    l 0.15 nf 12 split 2}
-    mix_quad   {nfet_01v8_lvt  w 36    l 0.18 nf 6  split 2}
+    mix_quad   {nfet_01v8_lvt  w 72    l 0.18 nf 12 split 2}
     mix_tail   {nfet_01v8      w 240   l 0.5  nf 48 split 2}
     mix_ref    {nfet_01v8      w 4     l 0.5  nf 1  split 1}
     mix_src    {pfet_01v8_lvt  w 151.2 l 0.5  nf 24 split 4 cov 70}
@@ -24,7 +24,7 @@ set sizes {
     fol_ref    {nfet_01v8      w 4     l 0.5  nf 1  split 1}
     tia_rl     {res_high_po    w 1.41  l 2.92}
     tia_rf     {res_high_po    w 1.41  l 5.2}
-    tia_clp    {cap_mim_m3_1   w 6     l 6}
+    tia_clp    {cap_mim_m3_1   w 5     l 5}
     core_cf    {cap_mim_m3_1   w 12    l 12}
     core_rb    {res_high_po    w 2.85  l 2.0}
     core_rgm   {res_high_po    w 0.35  l 10}
@@ -662,8 +662,9 @@ set half 0.0
 foreach name [array names rows] {
     if {[string first , $name] < 0} { set half [expr {max($half, [halfwidth $name])}] }
 }
+# the return MIMs' plates keep 1.5 um to the columns' m3 (capm.2b_a, capm.11)
 foreach p {p n} {
-    set half [expr {max($half, -[lindex $cfplate($p) 0], [lindex $cfplate($p) 2])}]
+    set half [expr {max($half, -[lindex $cfplate($p) 0] + 0.5, [lindex $cfplate($p) 2] + 0.5)}]
 }
 set channel {
     ib_mixp 0.5
