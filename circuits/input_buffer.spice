@@ -9,7 +9,7 @@ XRBP vgm gate_p vss sky130_fd_pr__res_high_po w=0.35 l=20
 XRBN vgm gate_n vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * pair, 1.5 mA a side. The quad's gates put about 0.26 pF on each output,
-* so the pole sits below fin and the gain at 5 GHz is about gm over that
+* so the pole sits near fin and the gain at 5 GHz is mostly gm over that
 * load. Wide for its gm at this current.
 XM1 lo_n gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16 ad=13.92 as=13.92 pd=112.6 ps=112.6
 XM2 lo_p gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16 ad=13.92 as=13.92 pd=112.6 ps=112.6
