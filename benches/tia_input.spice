@@ -15,8 +15,8 @@ VTEST test_en 0 0
 XBIAS vdd 0 trim0 trim1 trim2 test_en iq_en iq_en ib_buf ib_mix ib_mixp ib_tia ib_tiap ib_fol ib_pre ib_c2c vgm
 + ib_bufq ib_mixq ib_mixpq ib_tiaq ib_tiapq ib_folq ib_det bias
 XBUF vdd 0 in_p in_n ib_buf vgm lo_p lo_n input_buffer
-XRBP vgm gm_p 0 sky130_fd_pr__res_high_po w=1.41 l=0.55
-XRBN vgm gm_n 0 sky130_fd_pr__res_high_po w=1.41 l=0.55
+XRBP vgm gm_p 0 sky130_fd_pr__res_high_po w=2.85 l=2.0
+XRBN vgm gm_n 0 sky130_fd_pr__res_high_po w=2.85 l=2.0
 XMIX vdd 0 lo_p lo_n gm_p gm_n ib_mix ib_mixp mix_p mix_n mixer
 XTIA vdd 0 mix_p mix_n ib_tia ib_tiap tia_p tia_n tia_p tia_n tia
 XFOL vdd 0 tia_p tia_n ib_fol out_p out_n follower
@@ -28,14 +28,14 @@ RC2C ib_c2c vdd 1k
 * the TIA loads' 0.48 V at the quad's 1 mA, into a copy of the followers.
 XBIASR vdd 0 trim0 trim1 trim2 test_en iq_en iq_en rib_buf rib_mix rib_mixp rib_tia rib_tiap rib_fol rib_pre rib_c2c rvgm
 + rib_bufq rib_mixq rib_mixpq rib_tiaq rib_tiapq rib_folq rib_det bias
-XRRBP rvgm rgm_p 0 sky130_fd_pr__res_high_po w=1.41 l=0.55
-XRRBN rvgm rgm_n 0 sky130_fd_pr__res_high_po w=1.41 l=0.55
+XRRBP rvgm rgm_p 0 sky130_fd_pr__res_high_po w=2.85 l=2.0
+XRRBN rvgm rgm_n 0 sky130_fd_pr__res_high_po w=2.85 l=2.0
 XRG1 rsrc_p rgm_p rtail 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=72.5 ps=72.5
 XRG2 rsrc_n rgm_n rtail 0 sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=8.7 pd=72.5 ps=72.5
-XRQ1 rmix_p lo_p rsrc_p 0 sky130_fd_pr__nfet_01v8_lvt w=36 l=0.18 nf=6 ad=5.22 as=5.22 pd=43.4 ps=43.4
-XRQ2 rmix_n lo_n rsrc_p 0 sky130_fd_pr__nfet_01v8_lvt w=36 l=0.18 nf=6 ad=5.22 as=5.22 pd=43.4 ps=43.4
-XRQ3 rmix_n lo_p rsrc_n 0 sky130_fd_pr__nfet_01v8_lvt w=36 l=0.18 nf=6 ad=5.22 as=5.22 pd=43.4 ps=43.4
-XRQ4 rmix_p lo_n rsrc_n 0 sky130_fd_pr__nfet_01v8_lvt w=36 l=0.18 nf=6 ad=5.22 as=5.22 pd=43.4 ps=43.4
+XRQ1 rmix_p lo_p rsrc_p 0 sky130_fd_pr__nfet_01v8_lvt w=72 l=0.18 nf=12 ad=10.44 as=10.44 pd=86.76 ps=86.76
+XRQ2 rmix_n lo_n rsrc_p 0 sky130_fd_pr__nfet_01v8_lvt w=72 l=0.18 nf=12 ad=10.44 as=10.44 pd=86.76 ps=86.76
+XRQ3 rmix_n lo_p rsrc_n 0 sky130_fd_pr__nfet_01v8_lvt w=72 l=0.18 nf=12 ad=10.44 as=10.44 pd=86.76 ps=86.76
+XRQ4 rmix_p lo_n rsrc_n 0 sky130_fd_pr__nfet_01v8_lvt w=72 l=0.18 nf=12 ad=10.44 as=10.44 pd=86.76 ps=86.76
 XRMREF rib_mix rib_mix 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRMT rtail rib_mix 0 0 sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=48 ad=34.8 as=34.8 pd=290 ps=290
 XRMPREF rib_mixp rib_mixp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.5 ad=1.83 as=1.83 pd=13.2 ps=13.2

@@ -134,10 +134,22 @@ def command_curve(runs):
     fins = [parameter("fin")] if "SIGNOFF_FIN" in os.environ else CURVE_FINS
     curve = []
     for fin in fins:
-        vin_min, *_ = predict.sensitivity(lambda vin, fin=fin: corner.point(fin, vin)["margin"])
+        try:
+            vin_min, *_ = predict.sensitivity(
+                lambda vin, fin=fin: corner.point(fin, vin)["margin"])
+        except loop.LoopError as error:
+            # above the band at every drive the curve has no point there
+            if "above" not in str(error):
+                raise
+            print(f"model: {fin / 1e9:.3f} GHz no division: {error}", flush=True)
+            curve.append([fin, None])
+            continue
         curve.append([fin, vin_min])
         print(f"model: {fin / 1e9:.3f} GHz sensitivity {vin_min * 1e3:.1f} mV", flush=True)
-    for fin, vin_min in curve:
+    found = [(fin, vin_min) for fin, vin_min in curve if vin_min is not None]
+    if not found:
+        raise loop.LoopError("the model divides at none of the curve's frequencies")
+    for fin, vin_min in found:
         print(f"vin_min_mv_{fin / 1e6:.0f}mhz = {vin_min * 1e3:.4g}")
     return {"curve": curve}
 
@@ -228,7 +240,8 @@ def command_record(keep):
         writer.writerow(["corner", "fin_ghz", "vin_min_mv"])
         for corner, curve in curves.items():
             for fin, vin_min in curve["curve"]:
-                writer.writerow([corner, f"{fin / 1e9:.3f}", f"{vin_min * 1e3:.1f}"])
+                shown = "none" if vin_min is None else f"{vin_min * 1e3:.1f}"
+                writer.writerow([corner, f"{fin / 1e9:.3f}", shown])
     print(f"model: wrote {RUNS_FOLDER / 'model.md'} and {RUNS_FOLDER / 'model_curve.csv'}")
     return 0
 

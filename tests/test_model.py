@@ -245,3 +245,34 @@ def test_command_outside_signoff_fails(tmp_path):
                               text=True, env=environment, cwd=tmp_path)
         assert done.returncode != 0, command
         assert "=" not in done.stdout
+
+
+# the sensitivity curve
+
+class LinearCorner:
+    """A loop whose margin grows as the drive, dividing only below top_fin."""
+
+    def __init__(self, top_fin):
+        self.top_fin = top_fin
+
+    def point(self, fin, vin):
+        return {"margin": vin / 0.05 if fin < self.top_fin else 0.1}
+
+
+def test_curve_marks_frequencies_above_the_band(monkeypatch, capsys):
+    import model.__main__ as command
+    monkeypatch.delenv("SIGNOFF_FIN", raising=False)
+    monkeypatch.setattr(command, "corner_runs", lambda runs: LinearCorner(6.5e9))
+    curve = dict(command.command_curve(None)["curve"])
+    assert curve[7.0e9] is None
+    assert curve[6.2e9] == pytest.approx(0.05, rel=0.02)
+    assert curve[3.6e9] == pytest.approx(0.05, rel=0.02)
+    assert "vin_min_mv_7000mhz" not in capsys.readouterr().out
+
+
+def test_curve_with_no_division_fails(monkeypatch):
+    import model.__main__ as command
+    monkeypatch.delenv("SIGNOFF_FIN", raising=False)
+    monkeypatch.setattr(command, "corner_runs", lambda runs: LinearCorner(1e9))
+    with pytest.raises(loop.LoopError):
+        command.command_curve(None)

@@ -81,8 +81,9 @@ def sensitivity_plot():
     figure, axes = plt.subplots(figsize=SIZE)
     sources = [curve_path.name]
     for corner, colour in zip(SENSITIVITY_CORNERS, ["tab:blue", "tab:red"]):
+        # "none" marks a frequency above the model's band at every drive
         line = sorted((number(row, "fin_ghz", curve_path), number(row, "vin_min_mv", curve_path))
-                      for row in curve if row["corner"] == corner)
+                      for row in curve if row["corner"] == corner and row["vin_min_mv"] != "none")
         if not line:
             raise PlotError(f"{curve_path}: no curve at {corner}")
         axes.plot(*zip(*line), color=colour, label=f"{corner}, model")
