@@ -10,12 +10,12 @@ op
 echo "lo_cm_v = $&v(xdut.lo_p)"
 echo "mix_tail_v = $&v(xdut.xcore.xmix.tail)"
 echo "quad_source_v = $&v(xdut.xcore.xmix.src_p)"
-echo "tia_in_v = $&v(xdut.xcore.mix_p)"
+echo "tia_in_v = $&v(xdut.cpl_p)"
 echo "tia_out_v = $&v(xdut.tia_p)"
 echo "tia_tail_v = $&v(xdut.xcore.xtia.tail)"
 echo "out_cm_v = $&v(out_p)"
 echo "vgm_v = $&v(xdut.vgm)"
-let rf_ua = (v(xdut.tia_p) - v(xdut.xcore.mix_n))/1.48e3*1e6
+let rf_ua = (v(xdut.tia_p) - v(xdut.cpl_n))/1.48e3*1e6
 echo "rf_current_ua = $&rf_ua"
 
 * vds - vdsat of the stacked devices, needs device names (signoff sim --schematic)
