@@ -76,8 +76,9 @@ current. At test, the code is stepped up from 0 at 4.70 and 5.06 GHz with a
 90 mV drive, which is below the sensitivity limit, and the lowest code that
 divides at both is kept. ``make trim`` runs the same search on the whole
 extracted circuit at each corner and writes benches/trim_codes.spice. The
-recorded codes are 0 at tt, ss_cold and ff_cold and 5 at ss_hot
-(runs/trim.csv).
+recorded codes are 0 at tt, ss_cold and ff_cold and 4 at ss_hot
+(runs/trim.csv), and CI runs the search again at every corner and checks
+that it ends on the recorded code (rows trim_search and trim_recorded).
 
 Receive mode
 ------------
@@ -89,7 +90,7 @@ period apart, and crossing the LO moves that pair by a quarter period. Which
 of the two Q takes is set by the coupling. A coupling network (a 1.3 kohm poly
 resistor behind a 7 x 7 um MIM) feeds each core's output into the other
 core's TIA input (pins cpl), straight from I into Q and crossed from Q into
-I. H, the path from a TIA-input current to the output, lags by 92 to 136
+I. H, the path from a TIA-input current to the output, lags by 93 to 136
 degrees at fout over the corners, so a resistive coupling favours Q lagging
 (runs/coupling.md).
 
@@ -165,8 +166,8 @@ Each figure below is the worst over the four corners unless a corner is
 named, at the recorded trim codes. Transistor figures are on the extracted
 core (in both loops) with the other blocks from their schematics, from
 ``signoff run signoff/rivdiv.toml`` in ``.ci/run`` on a clean clone of
-faccbde (runs/ci.md). Model figures are from the same run where a row reads
-them, and from ``make model-record`` (runs/model.md, before the receive mode)
+1f8c4a7 (runs/ci.md). Model figures are from the same run where a row reads
+them, and from ``make model-record`` (runs/model.md, commit 2a04648)
 otherwise.
 
 .. list-table::
@@ -190,12 +191,12 @@ otherwise.
      - divides_overdrive
    * - Sensitivity at 4.88 GHz
      - 120 mV
-     - 100.5 mV at ss_hot (63.4 to 100.5 mV over the corners)
+     - 85.7 mV at ss_hot (50.1 to 85.7 mV over the corners)
      - extracted
      - sensitivity
    * - Output swing into the LO buffer, 200 mV
      - 300 mV pp
-     - 499.3 mV pp at ss_cold, 5.06 GHz
+     - 530.7 mV pp at ss_cold, 5.06 GHz
      - extracted
      - output_swing
    * - Output with no input
@@ -205,12 +206,12 @@ otherwise.
      - quiet_output, quiet_mismatch
    * - Supply current, tt, test path off
      - 16 mA
-     - 11.3 mA
+     - 11.4 mA
      - extracted
      - supply_current
    * - TIA phase margin
      - 45 deg
-     - 97.8 deg
+     - 101.5 deg
      - extracted
      - tia_stability
    * - Test-mode count at 4.88 GHz, two periods
@@ -223,26 +224,31 @@ otherwise.
      - count 0, pass 0
      - extracted, RTL in d_cosim
      - test_dead_count, test_dead_divider
-   * - Lock band at 200 mV, tt, before the receive mode
+   * - Lock band at 200 mV, tt
      - covers 4.70 to 5.06 GHz
-     - 3.12 to 7.67 GHz
+     - 3.10 to 7.40 GHz
      - model
      - runs/model.md
    * - Upper lock edge at 200 mV, tt
      - within 5% of the transistors
-     - 0.35%
+     - 0.79%
      - model, extracted
      - model_agreement
    * - Margin of the divided mode at 4.70 and 5.06 GHz, 200 mV
      - 1 or more
-     - 1.79 at ff_cold, 4.70 GHz
+     - 1.87 at ff_cold, 4.70 GHz
      - model
      - model_band
    * - Margin at 4.88 GHz, 120 mV
      - 1 or more
-     - 1.32 at ss_hot
+     - 1.60 at ss_hot
      - model
      - model_sensitivity
+   * - Trim search at 4.70 and 5.06 GHz, 90 mV, against the recorded code
+     - a code found, the recorded one
+     - 0, 0, 4 and 0, as recorded
+     - extracted
+     - trim_search, trim_recorded
    * - Routed test logic, violations
      - 0
      - 0
@@ -260,7 +266,7 @@ otherwise.
      - wide_band
    * - Sensitivity at 4.88 GHz (stretch)
      - 80 mV
-     - 100.5 mV at ss_hot, missed
+     - 85.7 mV at ss_hot, missed
      - extracted
      - sensitivity_80mv
 
@@ -285,22 +291,22 @@ named otherwise:
      - iq_divides, iq_lags
    * - Phase of Q against I, less 90 degrees
      - 2 deg
-     - 0.51 deg at ss_hot, 5.06 GHz (0.18 to 0.51)
+     - 0.50 deg at ss_hot, 4.88 GHz (0.17 to 0.50)
      - extracted
      - iq_phase_error
    * - Amplitude of Q against I
      - 0.5 dB
-     - 0.016 dB at ss_cold, 4.70 GHz
+     - 0.014 dB at ss_cold, 4.70 GHz
      - extracted
      - iq_amplitude_error
    * - The same at 4.88 GHz, 8-sample mismatch run at tt
      - divides, 3 deg, 1 dB
-     - all 8 divide with Q lagging, 2.66 deg, 0.43 dB
+     - all 8 divide with Q lagging, 1.79 deg, 0.49 dB
      - extracted
      - iq_mismatch_divides, iq_mismatch_phase, iq_mismatch_amplitude
    * - Supply current, tt, test path off
      - 24 mA
-     - 21.9 mA
+     - 22.0 mA
      - extracted
      - iq_supply_current
    * - iq_en raised at 10 ns with I locked, 4.70 and 5.06 GHz
@@ -320,7 +326,7 @@ named otherwise:
      - iq_quiet
    * - The same, 8-sample mismatch run at ff_cold
      - 20 mV pp
-     - 5.39 mV on outq at ff_cold (one sample restarted)
+     - 38.5 mV on outq at ff_cold (samples 1 and 4 restarted), missed
      - extracted
      - iq_quiet_mismatch
    * - Test-mode count of the Q output, iq_lag after it
@@ -330,32 +336,32 @@ named otherwise:
      - iq_test_count, iq_test_lag
    * - Coupling: Re(j k) and \|k\| at fout, round trip with the VCO off
      - 0.1 or more, 0.35, 0.25
-     - 0.141 at ss_cold, 0.231 at ff_cold, 0.099 at ss_cold
+     - 0.131 at ss_cold, 0.215 at ff_cold, 0.090 at ss_cold
      - extracted (AC)
      - iq_coupling_sign, iq_coupling_size, iq_coupling_round_trip
    * - Receive sensitivity at 4.88 GHz, both outputs divide and Q lags
      - 120 mV
-     - 87.2 mV at ss_hot (56.0 to 87.2 mV), on commit dbe7e10
+     - 73.8 mV at ss_hot (41.2 to 73.8 mV), on commit b5cc2fd
      - extracted
      - runs/iq_sensitivity.csv
 
 With no VCO the detector reads a still I and leaves the Q core on, so both
-outputs stay still. In one of the eight mismatch samples the detector's own
-offset reads I as running and restarts the Q core, which gives the 5.39 mV
-above (doc/notes/iq-quiet-restart-steps.rst). The mismatch phase has little
-margin: the steady errors of the eight samples reach 2.57 degrees against 3
-(doc/notes/iq-mismatch-phase-settling.rst). At all six crossing corners
-receive mode divides with Q lagging within 2 degrees and 0.5 dB
+outputs stay still at every corner. Its still-I latch is bistable at rest,
+though, and in two of the eight mismatch samples it reads I as running and
+restarts the Q core. Each restart steps outq by the Q core's DC offset, so
+the quiet row misses there with 38.5 mV against 20 mV
+(notes/iq-detect-still-latch-bistable.rst). At all six crossing corners
+receive mode divides with Q lagging within 0.93 degrees and 0.015 dB
 (runs/crossings.md). The sign sweep (``make iq-sign``, 32 runs) and the
 start sweep (``make iq-start``, 16 runs) ended with Q lagging and both
-outputs dividing in every run, on commit dbe7e10 (runs/iq_sign.csv,
+outputs dividing in every run, on commit b5cc2fd (runs/iq_sign.csv,
 runs/iq_start.csv).
 
-The model's lock band at 200 mV is 3.12 to 7.67 GHz at tt, 2.80 to 7.30 GHz
-at ss_cold, 2.82 to 6.79 GHz at ss_hot and 3.92 to 9.65 GHz at ff_cold
-(runs/model.md, ``make model-record`` on commit bbeda19). Its sensitivity at
-4.88 GHz is 67.3 mV at tt and 85.6 mV at ss_hot (runs/model_curve.csv),
-against 67.9 and 85.7 mV from the bisection of the extracted circuit.
+The model's lock band at 200 mV is 3.10 to 7.40 GHz at tt, 2.73 to 6.87 GHz
+at ss_cold, 2.79 to 6.52 GHz at ss_hot and 3.88 to 9.23 GHz at ff_cold
+(runs/model.md, ``make model-record`` on commit 2a04648). Its sensitivity at
+4.88 GHz is 55.8 mV at tt and 76.9 mV at ss_hot (runs/model_curve.csv),
+against 62.0 and 85.7 mV from the bisection of the extracted circuit in CI.
 
 Phase noise is not given: ngspice has no periodic noise analysis, and its
 devices are silent in transient.
@@ -377,9 +383,8 @@ that divides in the extracted lock maps (runs/lock_map_tt.csv and
 runs/lock_map_ss_hot.csv, drives of 60, 90, 120, 200 and 300 mV), with a bar
 down to the largest drive below it that does not. A triangle marks a
 frequency where the map's lowest drive, 60 mV, already divides. The dashed
-line is the 120 mV limit. The lock maps were run with the divide deck at
-2 ps steps and before the test path's bias change, which moves the
-divider's bias lines by under 5 uV (runs/prescaler_bias.txt).
+line is the 120 mV limit. The lock maps are of commit b5cc2fd, run with the
+divide deck as CI runs it.
 
 .. image:: swing.png
    :width: 500
@@ -397,8 +402,8 @@ Left, the input frequencies that divide at 90 mV, the trim drive, against
 trim code at tt on the extracted core. A higher code moves the upper edge up,
 from 5.6 GHz at code 0 to 6.5 GHz at codes 6 and 7, and every code divides
 down to 4.1 GHz, the lowest frequency run. Right, the supply current with the
-test path off, averaged over those runs: 11.0 mA at code 0 to 15.4 mA at
-code 7 (runs/code_sweep.csv, ``make code-sweep``).
+test path off, averaged over those runs: 11.3 mA at code 0 to 15.8 mA at
+code 7 (runs/code_sweep.csv, ``make code-sweep`` on commit b5cc2fd).
 
 Design notes
 ------------

@@ -5,7 +5,7 @@ The plan was reviewed twice before design work, by reviewers who saw only the
 requirements and the plan and worked concrete cases through it. Each finding
 below has the failing case, its severity, the fix or the reason for none, and
 the test or run that covers it now. R1 to R10 come from the first review, S1
-to S4 from the second. D1 to D30 were found during the design and are kept
+to S4 from the second. D1 to D32 were found during the design and are kept
 here in the same form. V1 to V9 come from the review of the changed loop:
 after the first cut missed at ff_cold, the changed loop plan was given, with
 the specification alone, to one reviewer who had no part in it and ran no
@@ -30,7 +30,7 @@ are from the schematic or the extracted core.
      - The mixer had no load of its own, so its 1 mA a side reached the quad drains through the TIA feedback resistor and put the TIA input below the quad sources at ss_cold.
      - blocks every division row
      - PMOS sources feed each quad drain's whole DC current (30 x ib_mixp), so R_F (2.2 kohm) carries only the mismatch of the two mirrors, 26 to 48 uA. The TIA input sits at 1.09 to 1.34 V over the corners and codes.
-     - make headroom at every corner (runs/headroom.txt): the smallest vds - vdsat of any stacked device is 0.092 V (TIA tail, ss_hot at code 5), and every other is 0.110 V or more; the output common mode is 0.40 to 0.70 V.
+     - make headroom at every corner (runs/headroom.txt): the smallest vds - vdsat of any stacked device is 0.104 V (TIA tail, ss_hot at code 4), and every other is 0.113 V or more; the output common mode is 0.41 to 0.70 V.
    * - R2
      - The divides window did not fit in a 20 ns record, so every divide row, the bisection and the trim would fail on a correct divider.
      - blocks
@@ -54,8 +54,8 @@ are from the schematic or the extracted core.
    * - R6
      - A quad sized for 1 mA put enough capacitance on the buffer to pull its pole to 4 to 6 GHz at ss_hot.
      - blocks sensitivity at the worst corner
-     - Buffer at 3 mA into 0.17 kohm loads. Its pole loaded by the quad is 7.7 GHz at ss_hot, just under the plan's 8 GHz, after the quad was widened for headroom. We kept it, since 120 mV at 5.06 GHz still gives 375 mV peak-to-peak at the quad gates and the sensitivity row holds at ss_hot.
-     - make buffer CORNER=ss_hot (runs/buffer_ss_hot.txt): gain 1.91 at DC and 1.60 at 5.06 GHz, pole 7.73 GHz, 375 mV at the quad with 120 mV in.
+     - Buffer at 3 mA into 0.17 kohm loads. Since the quad was doubled for the hot, low-drive cases (D31) its pole loaded by the quad is 3.7 GHz at ss_hot, under the plan's 8 GHz, and the buffer's 96 um pair holds its gain past the pole. 120 mV at 5.06 GHz gives 318 mV peak-to-peak at the quad gates, which switches the wider quad, and the sensitivity row holds at ss_hot.
+     - make buffer CORNER=ss_hot (runs/buffer_ss_hot.txt, schematic): gain 2.27 at DC and 1.31 at 5.06 GHz, pole 3.68 GHz, 318 mV at the quad with 120 mV in.
    * - R7
      - The loop gain of 1.8 was a mid-band figure; with the allowed poles it fell to 1.38 at 2.53 GHz.
      - loses margin
@@ -109,7 +109,7 @@ are from the schematic or the extracted core.
    * - D3
      - The TIA's return ratio was only 1.0 to 1.45 at balance (1.003 at ff_cold, 0.78 at ff, 85 C, 1.71 V, where the phase-margin measure found no crossing), because the quad's two devices on each TIA input present their channel resistance in parallel at balance and loaded the input to about 0.5 kohm.
      - loses margin; no figure at one crossing
-     - The fix is in the quad's bias. A fifth of the gm pair's current is bled in at the quad sources, so the quad carries 1.2 mA a side and is 0.18 um long, and the feedback resistors are 1.48 kohm. The return ratio at balance is now 2.0 (ff_cold) to 2.7 (ss_cold) on the extracted core, crossing unity at 0.96 to 1.34 GHz with 85 to 100 degrees. At fout the TIA gives 2.5 to 2.7 times the transimpedance of a plain poly load with the same 0.48 V drop at the quad's 1 mA, and it falls 3.0 to 6.2 times from fout to 3 fout against 1.2 to 1.6 times for the plain load (schematic, final circuits).
+     - The fix is in the quad's bias. A fifth of the gm pair's current is bled in at the quad sources, so the quad carries 1.2 mA a side and is 0.18 um long, and the feedback resistors are 1.48 kohm. Since the quad was doubled in width (D31) the return ratio at balance is 1.27 (ff_hot_low) to 2.28 (ss_cold) on the extracted core, against 2.0 to 2.7 before, with 101 to 137 degrees of phase margin. At fout the TIA gives 2.7 to 2.8 times the transimpedance of a plain poly load with the same 0.48 V drop at the quad's 1 mA, and it falls 2.9 to 6.0 times from fout to 3 fout against 1.4 to 1.9 times for the plain load (schematic, commit 2a04648).
      - tia_stability row at every corner (extracted); tia_input bench at every corner (runs/tia_input.txt, schematic); crossing_tia_stability (runs/crossings.md) and signoff/crossings.toml at ff, 85 C, 1.71 V
    * - D4
      - Test mode counted nothing: first because the co-simulated logic missed a reset that was low from time zero, then because the prescaler's bias node settles over about 100 ns at ss_cold.
@@ -134,7 +134,7 @@ are from the schematic or the extracted core.
    * - D8
      - The first drawing of the core added 70 to 85 fF to each mixer output, TIA output and quad source, much of it inside the 1 um PMOS rows, and the extracted loop lost the 90 mV trim drive at ss_hot (sensitivity 170 mV extracted against 72 mV on the schematic).
      - blocks sensitivity
-     - Mixer PMOS sources back to 0.5 um at the old density, 72 fF across the TIA outputs, and trim bases of 8 (TIA) and 6 (followers) units. Tighter floorplan with the signal nets on short straps. The extracted loop at ss_hot still does not divide at 90 mV at code 0, which the schematic's trim keeps there (runs/trim.csv), so the extracted sensitivity at ss_hot has less room than the schematic's.
+     - Mixer PMOS sources back to 0.5 um at the old density, 72 fF across the TIA outputs (50 fF since D31), and trim bases of 8 (TIA) and 6 (followers) units. Tighter floorplan with the signal nets on short straps. The extracted loop at ss_hot still does not divide at 90 mV at code 0, which the schematic's trim keeps there (runs/trim.csv), so the extracted sensitivity at ss_hot has less room than the schematic's.
      - sensitivity row (extracted); make trim's extracted check (runs/trim.csv)
    * - D9
      - Magic extracts every finger as its own device (433 fingers), and the extracted core simulated 4.8 times slower than the schematic, which put CI far over its time.
@@ -154,7 +154,7 @@ are from the schematic or the extracted core.
    * - C2
      - The TIA at ff, 85 C, 1.71 V had no unity crossing (return ratio 0.78), so tia_stability had no figure there.
      - no figure at a crossing
-     - As D3. The phase margin there is now 131 degrees on the extracted core (runs/crossings.md).
+     - As D3. The phase margin there is now 137 degrees on the extracted core (runs/crossings.md).
      - signoff/crossings.toml (tia_stability at ff_hot_low, in CI)
    * - D11
      - Without wire loads the schematic is much faster than the drawn core, and at ff_cold with 90 mV it falls into other modes (period errors of 50 to 250%) at most codes: the trim search on the schematic keeps code 7 there, while the extracted core divides 4.70 GHz at 90 mV at code 0. At code 7 the extracted ff_cold loop does not divide 4.70 GHz at 300 mV (the 3 fout cancellation of D6 at the highest bandwidth), although it does at codes 0 and 5.
@@ -239,7 +239,7 @@ are from the schematic or the extracted core.
    * - Q2
      - The plan took k = y H as real for a MIM coupling, but H lags by tens of degrees at fout. At a 95 degree lag the gap between the two signs' thresholds reverses, and in the idealised loop iq_en rising after lock gave Q leading.
      - blocks the sign at ss_hot
-     - H was simulated at every corner before the coupling was chosen (benches/coupling.spice, runs/coupling.md). On the extracted core it lags by 92 to 136 degrees at fout, more than the plan's 45 to 100, because the follower also drives the coupling networks and the detector. The coupling is a 1.3 kohm poly resistor with a 7 x 7 um MIM, which blocks DC and lets y lead by about 20 degrees. Re(j k) is then 0.14 to 0.21 at the fout of 4.70 and 5.06 GHz, with the I core's coupling crossed.
+     - H was simulated at every corner before the coupling was chosen (benches/coupling.spice, runs/coupling.md). On the extracted core it lags by 93 to 136 degrees at fout, more than the plan's 45 to 100, because the follower also drives the coupling networks and the detector. The coupling is a 1.3 kohm poly resistor with a 7 x 7 um MIM, which blocks DC and lets y lead by about 20 degrees. Re(j k) is then 0.13 to 0.20 at the fout of 4.70 and 5.06 GHz, with the I core's coupling crossed.
      - iq_coupling_sign (Re(j k) at least 0.1) at every corner; iq_enable
    * - Q3
      - The idle Q side slows every transmit run, and the receive rows come to 110 to 190 CPU minutes, not 60, so CI would take 55 to 65 minutes.
@@ -314,7 +314,7 @@ are from the schematic or the extracted core.
    * - D28
      - The CI run of 8d33495 missed iq_mismatch_phase with 3.04 and 3.01 degrees in two of the 8 samples at tt. Q's phase was still settling in the read window (time constant 8.6 to 10.4 ns), and a fit to each sample gives steady errors of at most 2.57 degrees, so the window read about 0.45 degrees of residue.
      - blocks iq_mismatch_phase; thin margin against mismatch
-     - divide_iq runs to 80 ns, 70 ns after iq_en rises, and the same samples read 0.34 to 2.66 degrees (doc/notes/iq-mismatch-phase-settling.rst). A stronger coupling would cut both the settling time and the steady error, with |k| and the round trip at 0.23 and 0.10 against 0.35 and 0.25; not tried.
+     - divide_iq runs to 80 ns, 70 ns after iq_en rises, and the same samples read 0.34 to 2.66 degrees (doc/notes/iq-mismatch-phase-settling.rst). A stronger coupling would cut both the settling time and the steady error, with \|k\| and the round trip at 0.23 and 0.10 against 0.35 and 0.25; not tried.
      - iq_mismatch_phase, iq_phase_error
    * - D29
      - In the CI run of 7af5d78 iq_restart at ss_cold ended with "Timestep too small" at its stop time, with a last step of 1e-23 s. The division benches step at their cap all through, their stop times were whole numbers of steps, and round-off left a sliver of a step at the end, which ngspice cannot converge. The previous run, with the same deck but the extracted capacitors in another order, had passed.
@@ -326,3 +326,13 @@ are from the schematic or the extracted core.
      - costs CI time; no function lost
      - Not changed. It was found after the last CI run, and the change would need the receive rows and the quadrature error checked again.
      - none yet
+   * - D31
+     - At 85 C and 1.71 V the quad half switched: no trim code at ss_hot, 192.6 mV sensitivity at ss_hot_low.
+     - blocks trim and sensitivity
+     - Wider quad and buffer pair, smaller TIA low-pass (doc/notes/loop-hot-low-drive.rst).
+     - trim_search, trim_recorded, crossing_sensitivity
+   * - D32
+     - With no VCO, Xidle_i is bistable, so some mismatch samples restart the Q core; two of eight now exceed 20 mV on outq.
+     - blocks iq_quiet_mismatch
+     - Not mended; trials in doc/notes/iq-detect-still-latch-bistable.rst.
+     - iq_quiet_mismatch (pending)

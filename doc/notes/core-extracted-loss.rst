@@ -17,8 +17,8 @@ to 0.5 um at the old density, which halves their area, the MIM across the
 TIA outputs went from 98 to 72 fF because the drawing now supplies some of
 that capacitance, and the trim's base currents rose by two units (TIA
 (8 + code)/9, followers (6 + code)/9). The floorplan was also tightened so
-that the signal nets run on short straps. The extracted sensitivity is now
-100.5 mV at ss_hot (CI run of the final circuits).
+that the signal nets run on short straps. The extracted sensitivity was
+100.5 mV at ss_hot (CI run of faccbde).
 
 Note that the extracted core still does not divide at 90 mV at ss_hot at
 code 0, which the schematic's trim keeps there (runs/trim.csv). That is
