@@ -87,3 +87,15 @@ The trim search now runs at the four locked corners in CI (rows
 trim_search and trim_recorded), so a recorded code that today's search
 would not give fails CI, and the crossing rows hold 120 mV at ss_hot_low and
 ff_hot_low.
+
+Beside CI
+---------
+
+Runs outside CI on commit 481b0a5, extracted core: the band-edge mismatch
+row at ss_hot (5.06 GHz, 200 mV) on another draw (``--samples 16 --seed 2``)
+divides in all 16 samples. The receive mismatch run at tt on another draw
+(8 samples, seed 2) reads 0.62 to 1.95 degrees and at most 0.38 dB. At
+ff_cold, which CI does not run in receive mismatch, 16 samples all divide
+with Q lagging, and one reads 3.06 degrees against the 3 degrees allowed at
+tt (0.01 to 3.06 degrees, at most 0.72 dB). All six crossing corners meet
+every row of benches/crossings.toml (runs/crossings.md).
