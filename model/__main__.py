@@ -137,10 +137,8 @@ def command_curve(runs):
         try:
             vin_min, *_ = predict.sensitivity(
                 lambda vin, fin=fin: corner.point(fin, vin)["margin"])
-        except loop.LoopError as error:
+        except predict.AboveSearch as error:
             # above the band at every drive the curve has no point there
-            if "above" not in str(error):
-                raise
             print(f"model: {fin / 1e9:.3f} GHz no division: {error}", flush=True)
             curve.append([fin, None])
             continue

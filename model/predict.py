@@ -67,6 +67,10 @@ def band_edge(margin_at, inside, beyond, workers=1):
     return refine(margin_at, last, outside)
 
 
+class AboveSearch(loop.LoopError):
+    """No drive up to the top of the search divides."""
+
+
 def sensitivity(margin_at, start=0.09, ratio=1.5, lowest=0.02, highest=0.45):
     """Smallest drive that divides, stepping by ratio from start until it is bracketed."""
     drive, found = start, margin_at(start)
@@ -75,8 +79,9 @@ def sensitivity(margin_at, start=0.09, ratio=1.5, lowest=0.02, highest=0.45):
         following = drive * step
         if not lowest <= following <= highest:
             side = "below" if step < 1.0 else "above"
-            raise loop.LoopError(f"the model's sensitivity lies {side} "
-                                 f"{drive * 1e3:.0f} mV, outside the search")
+            error = loop.LoopError if step < 1.0 else AboveSearch
+            raise error(f"the model's sensitivity lies {side} "
+                        f"{drive * 1e3:.0f} mV, outside the search")
         margin = margin_at(following)
         if (margin >= 1.0) != (found >= 1.0):
             break

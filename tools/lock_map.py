@@ -16,6 +16,7 @@ import sys
 
 import divider_runs
 import divides
+import trim
 
 ROOT = divider_runs.ROOT
 FINS = [round(4.4e9 + step * 0.1e9, -6) for step in range(11)]
@@ -115,11 +116,10 @@ def code_revision():
 
 
 def recorded_code(corner):
-    text = (ROOT / "benches" / "trim_codes.spice").read_text()
-    found = re.search(rf"\btrim_code_{corner}\s*=\s*(\d+)", text)
-    if not found:
+    codes = trim.recorded_codes()
+    if corner not in codes:
         raise MapError(f"benches/trim_codes.spice has no code for {corner}")
-    return int(found.group(1))
+    return codes[corner]
 
 
 def cell(value):

@@ -172,14 +172,13 @@ def main(argv=None):
     if options.record:
         return record()
 
-    try:
-        index = int(float(os.environ["SIGNOFF_CORNER_INDEX"]))
-        recorded = recorded_codes()[CORNERS[index]]
-        header, netlist, folder = divider_runs.environment()
-        code = search(folder, header, netlist)
-    except KeyError:
+    if "SIGNOFF_CORNER_INDEX" not in os.environ:
         print("trim: SIGNOFF_CORNER_INDEX is not set, run this through signoff", file=sys.stderr)
         return 1
+    try:
+        recorded = recorded_codes()[CORNERS[int(float(os.environ["SIGNOFF_CORNER_INDEX"]))]]
+        header, netlist, folder = divider_runs.environment()
+        code = search(folder, header, netlist)
     except divider_runs.RunError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
