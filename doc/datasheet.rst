@@ -166,7 +166,7 @@ Each figure below is the worst over the four corners unless a corner is
 named, at the recorded trim codes. Transistor figures are on the extracted
 core (in both loops) with the other blocks from their schematics, from
 ``signoff run signoff/rivdiv.toml`` in ``.ci/run`` on a clean clone of
-1f8c4a7 (runs/ci.md). Model figures are from the same run where a row reads
+61cdc5d (runs/ci.md). Model figures are from the same run where a row reads
 them, and from ``make model-record`` (runs/model.md, commit 2a04648)
 otherwise.
 

@@ -99,3 +99,11 @@ ff_cold, which CI does not run in receive mismatch, 16 samples all divide
 with Q lagging, and one reads 3.06 degrees against the 3 degrees allowed at
 tt (0.01 to 3.06 degrees, at most 0.72 dB). All six crossing corners meet
 every row of benches/crossings.toml (runs/crossings.md).
+
+The trim is recorded at each corner's own temperature. As a check of a die
+trimmed once at room temperature, the search at 27 C and 1.8 V (ss with high
+passives, ff with low) gives code 0 for both. An ss die at code 0 then
+divides 4.88 GHz at 110 and 120 mV at ss_hot but not at 100 mV, and at 120 mV
+but not at 110 mV at ss_hot_low (divide bench, commit 61cdc5d), so the
+sensitivity holds there with little room. The ff die's room code is the
+code that ff_cold already uses.

@@ -23,7 +23,7 @@ The Q loop is a second input buffer and a second drawn core, with lo_p and lo_n 
 
 ## Results
 
-The core (mixer, TIA, followers, the loop return and the gm-gate bias) is drawn in Magic, and every transistor row below simulates its extracted netlist with capacitance (`make layout`), in both loops. The bias block, the input buffers, the coupling networks, the detector, the prescaler and the converter are simulated from their schematics. signoff's output labels these rows "on the schematic", although each run's cells.spice holds the extracted core. Figures are from `signoff run signoff/rivdiv.toml` in `.ci/run` on a clean clone of 1f8c4a7 (runs/ci.md), at the recorded trim codes (0 at tt, ss_cold and ff_cold, 4 at ss_hot). Corners are tt, ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C). Drives are peak differential at the 50 ohm source, swings peak-to-peak differential. The datasheet, doc/datasheet.rst, gives the same figures with the curves.
+The core (mixer, TIA, followers, the loop return and the gm-gate bias) is drawn in Magic, and every transistor row below simulates its extracted netlist with capacitance (`make layout`), in both loops. The bias block, the input buffers, the coupling networks, the detector, the prescaler and the converter are simulated from their schematics. signoff's output labels these rows "on the schematic", although each run's cells.spice holds the extracted core. Figures are from `signoff run signoff/rivdiv.toml` in `.ci/run` on a clean clone of 61cdc5d (runs/ci.md), at the recorded trim codes (0 at tt, ss_cold and ff_cold, 4 at ss_hot). Corners are tt, ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C). Drives are peak differential at the 50 ohm source, swings peak-to-peak differential. The datasheet, doc/datasheet.rst, gives the same figures with the curves.
 
 Transmit mode (iq_en low, the Q side idle on the I loop's nodes):
 
@@ -80,7 +80,7 @@ The model's margins are those of the divided mode at the growth rate that the di
 
 The drawn core (`signoff run signoff/core.toml`) has no DRC error, matches LVS, and divides 4.88 GHz on its own bench at every corner (`core_divide`). At the crossing corners ss_hot_low and ff_hot_low (ss and ff, 85 C, 1.71 V, low poly) the prescaler stays still with no LO, the TIA has 119.0 and 137.0 degrees of phase margin, and the sensitivity at 4.88 GHz is 109.5 and 94.6 mV (signoff/crossings.toml, in CI).
 
-The loop-gain model (model/) takes the loop's complex gains between fout, 3 fout and 5 fout from runs of the extracted core opened at fb, with the input buffer driving the quad, at the corner that is being judged. The drive at fb grows at the rate that the divide bench needs, ln(100 mV / seed) over the 7 ns from the seed to the bench's window, so a margin above 1 means that the divided mode reaches the bench's swing in time. From these gains it finds the lock band at 200 mV and the sensitivity against input frequency. In CI on 1f8c4a7 its upper edge at tt is within 0.79% of the bisected edge of the whole extracted rivdiv. `make model-record` on 2a04648 gives a band at 200 mV of 3.10 to 7.40 GHz at tt and 2.79 to 6.52 GHz at ss_hot, and sensitivity curves at tt and ss_hot (runs/model.md, runs/model_curve.csv); at ss_hot the model does not divide 7.0 GHz at any drive up to 450 mV, so that point is recorded as none. The division benches step at 8 ps, and finer above 5 GHz, which gave the same sensitivities and division verdicts as 4 ps, swings within 0.4% and receive figures within 0.003 degrees (runs/timestep.md). The model's dummy core, the load that the return and the Q core put on out, takes copies of the core's bias currents in place of a second bias block.
+The loop-gain model (model/) takes the loop's complex gains between fout, 3 fout and 5 fout from runs of the extracted core opened at fb, with the input buffer driving the quad, at the corner that is being judged. The drive at fb grows at the rate that the divide bench needs, ln(100 mV / seed) over the 7 ns from the seed to the bench's window, so a margin above 1 means that the divided mode reaches the bench's swing in time. From these gains it finds the lock band at 200 mV and the sensitivity against input frequency. In CI on 61cdc5d its upper edge at tt is within 0.79% of the bisected edge of the whole extracted rivdiv. `make model-record` on 2a04648 gives a band at 200 mV of 3.10 to 7.40 GHz at tt and 2.79 to 6.52 GHz at ss_hot, and sensitivity curves at tt and ss_hot (runs/model.md, runs/model_curve.csv); at ss_hot the model does not divide 7.0 GHz at any drive up to 450 mV, so that point is recorded as none. The division benches step at 8 ps, and finer above 5 GHz, which gave the same sensitivities and division verdicts as 4 ps, swings within 0.4% and receive figures within 0.003 degrees (runs/timestep.md). The model's dummy core, the load that the return and the Q core put on out, takes copies of the core's bias currents in place of a second bias block.
 
 The test logic goes through the kit's stock OpenROAD flow with a slow and a fast Liberty corner and a 5% derate (flow/README.rst). The flow's own `make lvs` fails as installed, so it is not run.
 
@@ -129,7 +129,7 @@ Other targets:
 
 The crossing corners (slow and fast devices against the other corner of the passives and of the supply) are not all in CI. `signoff run benches/crossings.toml` runs each block's shortest bench and the sensitivity at all six of them, and every row is met on commit b5cc2fd (runs/crossings.md). The cases that missed there once are rows of signoff/crossings.toml at ss_hot_low and ff_hot_low, which CI runs.
 
-`.ci/run` installs what it needs, runs `make test`, builds, runs `signoff run` on every configuration in signoff/ (rivdiv.toml, core.toml and crossings.toml) and prints the pending list. On a clean clone of 1f8c4a7 it took 11.5 minutes and 72.5 CPU minutes on this 8-core machine, within the aim of 30 minutes and 200 CPU minutes (runs/ci.md). A divide run takes about 12 s here against about 30 s on the machine that recorded the earlier runs of runs/ci.md, where the receive-mode circuits took 189 to 199 CPU minutes.
+`.ci/run` installs what it needs, runs `make test`, builds, runs `signoff run` on every configuration in signoff/ (rivdiv.toml, core.toml and crossings.toml) and prints the pending list. On a clean clone of 61cdc5d it took 11.0 minutes and 68.0 CPU minutes on this 8-core machine, within the aim of 30 minutes and 200 CPU minutes (runs/ci.md). A divide run takes about 12 s here against about 30 s on the machine that recorded the earlier runs of runs/ci.md, where the receive-mode circuits took 189 to 199 CPU minutes.
 
 ## Files
 

@@ -1,6 +1,6 @@
 # CI wall time
 
-Each line is one run of `.ci/run` on a fresh clone on an 8-core development machine, with `CI=true` and an empty HOME. The runs up to 1efde34 were on one machine and the run of 1f8c4a7 on another, about 2.5 times faster for the same divide run (about 12 s against 30 s). CPU minutes, where given, are the user plus system time of `.ci/run` and everything it started, from bash's `time`.
+Each line is one run of `.ci/run` on a fresh clone on an 8-core development machine, with `CI=true` and an empty HOME. The runs up to 1efde34 were on one machine and the runs from 1f8c4a7 on another, about 2.5 times faster for the same divide run (about 12 s against 30 s). CPU minutes, where given, are the user plus system time of `.ci/run` and everything it started, from bash's `time`.
 
 | Commit | Wall time | Verdict of signoff run |
 |---|---|---|
@@ -23,8 +23,9 @@ Each line is one run of `.ci/run` on a fresh clone on an 8-core development mach
 | faccbde | 1767 s, 199 CPU minutes | rivdiv PASS (48 of 48 rows, 4 of 4 planted faults caught); core PASS; crossings PASS; .ci/run exit 0. Nothing else ran on the machine |
 | 1efde34 | 1627 s, 189 CPU minutes | rivdiv PASS (48 of 48 rows, 4 of 4 planted faults caught); core PASS; crossings PASS; .ci/run exit 0. Same benches and circuits as faccbde; the commits between change only docs, records, the pending list and the I/Q plot's title. Nothing else ran on the machine |
 | 1f8c4a7 | 689 s, 72.5 CPU minutes | rivdiv OPEN: 49 of 50 rows met, the one miss (iq_quiet_mismatch, 38.5 mV at ff_cold, sample 4) on the pending list; 4 of 4 planted faults caught; core PASS; crossings PASS (now with the sensitivity at ss_hot_low and ff_hot_low); .ci/run exit 0. The widened quad and input buffer, the trim rows at every corner and the crossing sensitivity rows. No other simulation ran on the machine |
+| 61cdc5d | 657 s, 68.0 CPU minutes | rivdiv OPEN: 49 of 50 rows met, the same miss on the pending list; 4 of 4 planted faults caught; core PASS; crossings PASS; .ci/run exit 0. Review mends in the model's curve, the trim bench and the lock map, and docs; every row's figure equals that of 1f8c4a7 to the fifth digit. No other simulation ran on the machine |
 
-The run of 1f8c4a7 took 689 s and 72.5 CPU minutes (70.4 user, 2.1 system), within the aim of 30 minutes and 200 CPU minutes; on 2 cores it would need about 40 to 60 minutes, within CI's two hours. Its new rows, the trim search at four corners (15 divide runs) and the sensitivity at two crossings, cost little against the whole. On the earlier machine, the run of faccbde was within the aim with little to spare in either: its wall time was 1767 s and its CPU time 198.8 minutes. The two runs before it, with a shorter receive record in the first, took 191 and 196 CPU minutes, and the run of 1efde34, on the same benches and circuits, 1627 s and 188.7 CPU minutes, so the same state varies by about 5%. At 199 CPU minutes a 2-core machine needs about 100 minutes, within CI's two hours. The commits after 1efde34 change only this record, the README and the closing figures.
+The runs of 1f8c4a7 and 61cdc5d took 689 and 657 s and 72.5 and 68.0 CPU minutes (user plus system), within the aim of 30 minutes and 200 CPU minutes; on 2 cores it would need about 40 to 60 minutes, within CI's two hours. Its new rows, the trim search at four corners (15 divide runs) and the sensitivity at two crossings, cost little against the whole. On the earlier machine, the run of faccbde was within the aim with little to spare in either: its wall time was 1767 s and its CPU time 198.8 minutes. The two runs before it, with a shorter receive record in the first, took 191 and 196 CPU minutes, and the run of 1efde34, on the same benches and circuits, 1627 s and 188.7 CPU minutes, so the same state varies by about 5%. At 199 CPU minutes a 2-core machine needs about 100 minutes, within CI's two hours. The commits after 1efde34 change only this record, the README and the closing figures.
 
 ## Where the CPU time goes
 
